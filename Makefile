@@ -1,7 +1,7 @@
 # pacsi build and check targets
 PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
-RUNS := build/signoff/pacsi/spec
+SIM := build/signoff/sim
 
 .PHONY: all venv sim corners mismatch unit signoff test model layout budget datasheet clean
 
@@ -15,8 +15,8 @@ $(PYTHON):
 
 # Whole cell at typical, full-range sine, held samples printed and plotted
 sim: $(PYTHON)
-	signoff sim signoff/pacsi.toml function --corner tt
-	$(PYTHON) -m figures.plot_function $(RUNS)/function/tt/function.dat doc/function_tt.png
+	signoff sim signoff/pacsi.toml function --corner tt --out $(SIM)
+	$(PYTHON) -m figures.plot_function $(SIM)/spec/function/tt/function.dat doc/function_tt.png
 
 # Every bench at every corner, one bench at a time, and the operating-point table
 corners: $(PYTHON)
