@@ -23,12 +23,16 @@ LOOPS = [
     ("pm_mirror_deg", "pacsi_outmirror", "vcout", r"^xmcout"),
 ]
 INPUTS_UA = (50, 100, 150)
-MEMORY_GATES = {"vgc": "xdut.xcore.xmemory.gc", "vgf": "xdut.xcore.xmemory.gf"}
+MEMORY_GATES = {"vgc": ("xmemory", "gc"), "vgf": ("xmemory", "gf")}
 PHASES = {"p1": "xdut.p1", "p2": "xdut.p2"}
 TOP = "pacsi"
 FIXTURE = ROOT / "benches" / "fixture_parts.spice"
 TOP_FILE = ROOT / "cells" / "pacsi.spice"
 SWEEP = "dec 40 10 1e11"
+
+# An extracted core is flat, so its blocks' nets are x1_n inside pacsi_core
+CORE = "pacsi_core"
+CORE_BLOCKS = {"pacsi_bias": "xbias", "pacsi_memory": "xmemory", "pacsi_boost": "xboost"}
 
 ERRORS = re.compile(
     r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -41,6 +45,33 @@ def setting(name):
     if not value:
         raise MeasurementError(f"the environment gives no {name}")
     return value
+
+
+def defines(text, subcircuit):
+    return re.search(rf"(?im)^\s*\.subckt\s+{re.escape(subcircuit)}\s", text) is not None
+
+
+def flat_core(text):
+    """True where the netlist gives pacsi_core without its blocks, as extracted from the layout."""
+    if not defines(text, CORE):
+        raise MeasurementError(f"the netlist defines no subcircuit {CORE}")
+    inside = [defines(text, block) for block in CORE_BLOCKS]
+    if any(inside) and not all(inside):
+        raise MeasurementError(f"the netlist defines only some of the blocks of {CORE}")
+    return not any(inside)
+
+
+def placed(loop, flat):
+    """A loop as the netlist holds it. Extraction renumbers devices, so in a flat core every
+    MOSFET whose gate is on the loop net is moved, which is the cascode alone for both core loops."""
+    figure, subcircuit, net, devices = loop
+    if not flat or subcircuit not in CORE_BLOCKS:
+        return loop
+    return figure, CORE, f"{CORE_BLOCKS[subcircuit]}_{net}", r"."
+
+
+def core_node(block, net, flat):
+    return f"xdut.xcore.{block}_{net}" if flat else f"xdut.xcore.{block}.{net}"
 
 
 def instance_paths(text, top=TOP, prefix="xdut"):
@@ -81,7 +112,7 @@ def top_level(path):
     return found[0] + "\n"
 
 
-def deck(state, header, cells, probes):
+def deck(state, header, cells, probes, gates):
     """Deck text for one clock state, sweeping the inputs and both injections at each break."""
     read_state = state == "read"
     parameters = ["iin=50u", f"clk_level={'0' if read_state else '{vdd}'}"]
@@ -98,15 +129,15 @@ def deck(state, header, cells, probes):
         "isense 0 sense dc {iin}",
     ]
     if read_state:
-        lines.append(".param " + " ".join(f"level_{name}=0" for name in MEMORY_GATES))
-        lines += [f"{name} {node} 0 dc {{level_{name}}}" for name, node in MEMORY_GATES.items()]
+        lines.append(".param " + " ".join(f"level_{name}=0" for name in gates))
+        lines += [f"{name} {node} 0 dc {{level_{name}}}" for name, node in gates.items()]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for current in INPUTS_UA:
         lines.append(f"alterparam iin={current}u")
         if read_state:
-            lines += [f"alterparam level_{name}={{gates_{current}_{name}}}" for name in MEMORY_GATES]
+            lines += [f"alterparam level_{name}={{gates_{current}_{name}}}" for name in gates]
         lines += ["reset", "op", f"echo state {state} input {current}"]
-        lines += [f"print v({node})" for node in (*PHASES.values(), *MEMORY_GATES.values())]
+        lines += [f"print v({node})" for node in (*PHASES.values(), *gates.values())]
         for net, path in probes:
             for run, (voltage, current_injection) in (("a", (1, 0)), ("b", (0, 1))):
                 lines += [f"alterparam tian_v_{net}={voltage}", f"alterparam tian_i_{net}={current_injection}", "reset", f"ac {SWEEP}"]
@@ -129,7 +160,7 @@ def run(text, folder, name):
     return log
 
 
-def operating_points(log, state):
+def operating_points(log, state, gates):
     """{input: {node: volts}} from the print lines after each 'state ... input ...' echo."""
     found, current = {}, None
     for line in log.split("\n"):
@@ -142,7 +173,7 @@ def operating_points(log, state):
         if value and current is not None:
             found[current][value[1].lower()] = float(value[2])
     for current in INPUTS_UA:
-        wanted = {node.lower() for node in (*PHASES.values(), *MEMORY_GATES.values())}
+        wanted = {node.lower() for node in (*PHASES.values(), *gates.values())}
         if not wanted <= set(found.get(current, {})):
             raise MeasurementError(f"the {state} run printed no operating point for {current} uA")
     return found
@@ -175,7 +206,9 @@ def margins(folder, state, probes):
     return found
 
 
-def measure():
+def measure(loops=LOOPS, beside=()):
+    """Worst margin of each loop's figure. beside names cell files that the deck needs beyond
+    signoff's netlist, as a bench of the core alone needs its next stages."""
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST"))
     folder = Path(setting("SIGNOFF_DIR")).resolve() / "stability"
@@ -183,38 +216,41 @@ def measure():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Breaks in a copy of the cells
-    nets = [net.lower() for _, _, net, _ in LOOPS]
+    # signoff's netlist holds the listed leaf cells; the top level comes from its own file
+    text = "\n".join([netlist.read_text(), *(path.read_text() for path in beside), top_level(TOP_FILE)])
+    flat = flat_core(text)
+    loops = [placed(loop, flat) for loop in loops]
+    nets = [net.lower() for _, _, net, _ in loops]
     if len(set(nets)) != len(nets):
         raise MeasurementError("two loops break nets of the same name, so their injection parameters would clash")
-    # signoff's netlist holds the listed leaf cells; the top level comes from its own file
-    text = netlist.read_text() + "\n" + top_level(TOP_FILE)
-    for _, subcircuit, net, devices in LOOPS:
+    for _, subcircuit, net, devices in loops:
         text = split(text, subcircuit, net, devices, f"tian_v_{net.lower()}", f"tian_i_{net.lower()}")
     paths = instance_paths(text)
     probes = []
-    for _, subcircuit, net, _ in LOOPS:
+    for _, subcircuit, net, _ in loops:
         found = paths.get(subcircuit.lower(), [])
         if len(found) != 1:
             raise MeasurementError(f"{TOP} holds {len(found)} instances of {subcircuit}, not one")
         probes.append((net.lower(), found[0]))
     cells = folder / "cells_split.spice"
     cells.write_text(text)
+    gates = {name: core_node(block, net, flat) for name, (block, net) in MEMORY_GATES.items()}
 
     # Sampling state, then the read state with the memory gates held where sampling left them
     results = {}
-    log = run(deck("sampling", header, cells, probes), folder, "sampling")
-    points = operating_points(log, "sampling")
+    log = run(deck("sampling", header, cells, probes, gates), folder, "sampling")
+    points = operating_points(log, "sampling", gates)
     check_state(points, "sampling", vdd)
     results["sampling"] = margins(folder, "sampling", probes)
-    gates = {f"gates_{current}_{name}": points[current][node.lower()] for current in INPUTS_UA for name, node in MEMORY_GATES.items()}
-    text = deck("read", header, cells, probes)
-    text = re.sub(r"\{(gates_\d+_\w+)\}", lambda match: f"{gates[match[1]]:.9g}", text)
+    levels = {f"gates_{current}_{name}": points[current][node.lower()] for current in INPUTS_UA for name, node in gates.items()}
+    text = deck("read", header, cells, probes, gates)
+    text = re.sub(r"\{(gates_\d+_\w+)\}", lambda match: f"{levels[match[1]]:.9g}", text)
     log = run(text, folder, "read")
-    check_state(operating_points(log, "read"), "read", vdd)
+    check_state(operating_points(log, "read", gates), "read", vdd)
     results["read"] = margins(folder, "read", probes)
 
     # Worst of each figure
-    figure_of = {net.lower(): figure for figure, _, net, _ in LOOPS}
+    figure_of = {net.lower(): figure for figure, _, net, _ in loops}
     worst = {}
     table = ["state,input_ua,net,phase_margin_deg,unity_hz,dc_gain_db"]
     for state, found in results.items():
@@ -224,14 +260,14 @@ def measure():
             worst[figure] = min(worst.get(figure, result.phase_deg), result.phase_deg)
     (folder / "margins.csv").write_text("\n".join(table) + "\n")
     print("\n".join(table), file=sys.stderr)
-    return [(figure, worst[figure]) for figure in dict.fromkeys(figure for figure, *_ in LOOPS)]
+    return [(figure, worst[figure]) for figure in dict.fromkeys(figure for figure, *_ in loops)]
 
 
-def main():
+def main(loops=LOOPS, beside=()):
     try:
-        found = measure()
+        found = measure(loops, beside)
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"stability: {error}", file=sys.stderr)
+        print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in found:
         print(f"{name} = {value:.4g}")

@@ -76,3 +76,22 @@ def test_a_missing_setting_fails_the_bench(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, "benches/stability.py"], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 1 and "SIGNOFF_HEADER" in done.stderr
+
+
+def test_a_flat_core_gives_the_same_margins(tmp_path):
+    done = run(tmp_path, TOY.with_name("stability_toy_flat.spice"))
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    figures, _, _ = expected()
+    assert list(printed) == list(figures)
+    for name, value in figures.items():
+        assert float(printed[name]) == pytest.approx(value, abs=0.2), name
+    assert "xboost_vcg" in (tmp_path / "stability" / "margins.csv").read_text()
+
+
+def test_a_core_with_only_some_blocks_fails_the_bench(tmp_path):
+    partial = tmp_path / "partial.spice"
+    text = TOY.with_name("stability_toy_flat.spice").read_text()
+    partial.write_text(text + "\n.subckt pacsi_boost vdd vss sum drain vbp\nr1 sum vss 1k\n.ends pacsi_boost\n")
+    done = run(tmp_path, partial)
+    assert done.returncode == 1 and "only some of the blocks" in done.stderr
