@@ -15,8 +15,8 @@ xmout4 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52
 xmcin ain vcin hold vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ NMOS, so its source holds hold low-ohmic; wide, so vcin stays 0.15 V under vdd at ss_cold
 xmsense vcin hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near threshold at vref, about 10 uA
 xmref nref vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrl nref nref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so vcin can rise to 0.15 V under vdd
-xmsl vcin nref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrl nref nref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the load stays saturated with vcin 0.15 V under vdd at ss_cold
+xmsl vcin nref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xccin vcin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the hold loop
 
 * Mirror gate loop
