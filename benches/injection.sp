@@ -8,7 +8,7 @@
 .subckt pacsi_onestep vdd vss iref in out clk
 xcore vdd vss iref in hold p1 p1 p2 p2b p2d vbn vbp vref pacsi_core
 xmirror vdd vss hold out p2b vbn vbp vref pacsi_outmirror
-xclk vdd vss clk p1c p1 p2 p2b p2d pacsi_clkgen
+xclk vdd vss clk p1c p1 p2 p2b p2d vbn pacsi_clkgen
 chold hold vss 30f
 cvbn vbn vss 20f
 cvbp vbp vss 20f

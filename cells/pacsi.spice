@@ -6,7 +6,7 @@
 .subckt pacsi vdd vss iref in out clk
 xcore vdd vss iref in hold p1c p1 p2 p2b p2d vbn vbp vref pacsi_core
 xmirror vdd vss hold out p2b vbn vbp vref pacsi_outmirror
-xclk vdd vss clk p1c p1 p2 p2b p2d pacsi_clkgen
+xclk vdd vss clk p1c p1 p2 p2b p2d vbn pacsi_clkgen
 
 * Wire-load estimates between the blocks
 chold hold vss 30f
