@@ -40,11 +40,15 @@ alter vp1c_force dc = 0
 tf v(xdut.xcore.xmemory.gf) isense
 let gf_transimpedance = transfer_function
 print gf_transimpedance
-noise v(xdut.xcore.xmemory.gf) isense dec 20 100k 100G
+noise v(xdut.xcore.xmemory.gf) isense dec 20 100k 100G 1
 set wr_singlescale
 set wr_vecnames
 setplot noise1
 wrdata noise_sample.dat onoise_spectrum
+
+* Each device's integral of v(gf), for the breakdown that the post script prints
+setplot noise2
+print all
 
 * Read, memory gates held
 alter rgf_force = 1
