@@ -12,9 +12,16 @@ xmpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 xmnp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies 10 uA
 xmnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode
 
-* Low-pass from vbp to J's gates
-xmjr vbj vss vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ MOhm channel, no DC current
-xcjr vbj vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+* Low-pass from vbp to J's gates, so the masters' noise stays out of J
+xmjr1 vbr1 vdd vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.1 to 0.25 MOhm each without DC current; a 20 um channel left ss_cold without an operating point
+xmjr2 vbr2 vdd vbr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmjr3 vbr3 vdd vbr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmjr4 vbr4 vdd vbr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmjr5 vbr5 vdd vbr4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmjr6 vbj vdd vbr5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcjr1 vbj vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 6 pF in all, a pole near 20 kHz at ff_hot
+xcjr2 vbj vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcjr3 vbj vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * J, ten copies of the vbp master
 xmj1 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one tenth of J each
@@ -29,7 +36,7 @@ xmj9 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 xmj10 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Regulated cascode of J
-xmjc sum vcb aj vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide so vcb stays above 0.15 V at ss_cold
+xmjc sum vcb aj aj sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well at aj, so vcb clears 0.1 V at ff_hot without the body effect
 xmjf vdd aj ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, level shift of aj
 xmjfb ls vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA follower bias
 xmja vcb ls vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ common-source amplifier, weak inversion
