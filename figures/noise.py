@@ -1,5 +1,7 @@
 """Sampled-noise estimate from ngspice .noise spectra."""
 
+import re
+
 import numpy as np
 
 from figures import MeasurementError
@@ -52,3 +54,55 @@ def into_load(frequency, density, resistance, capacitance):
 def total(sampled, read):
     """rms sum of the sampled and the read noise."""
     return float(np.hypot(sampled, read))
+
+
+def contributions(log_text):
+    """Each device's integrated output noise from the run log's print of the noise2 plot.
+
+    Returns the total and a dict of device to (total, flicker part), all rms in the output's
+    unit. ngspice names a device's parts by its own name and a suffix (.id, .1overf, _thermal),
+    and the device totals must add in power to the printed total.
+    """
+    found = re.findall(rf"(?m)^onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$", log_text)
+    if not found:
+        raise MeasurementError("the log prints no onoise_total")
+    values = {}
+    for name, text in found:
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasurementError(f"onoise_total {name} reads {text}, not a number") from None
+    if "" not in values:
+        raise MeasurementError("the log prints device noise but no onoise_total")
+    total = values.pop("")
+    if any(not np.isfinite(value) or value < 0 for value in values.values()):
+        raise MeasurementError("a device's noise is negative or not finite")
+
+    devices = {}
+    for name, value in values.items():
+        if part_of(name, values) is None:
+            devices[name] = [value, 0.0]
+    for name, value in values.items():
+        owner = part_of(name, values)
+        if owner in devices and name[len(owner) + 1 :] == "1overf":
+            devices[owner][1] = value
+    if not devices:
+        raise MeasurementError("the log prints no device noise")
+    summed = float(np.sqrt(sum(value**2 for value, _ in devices.values())))
+    if not np.isclose(summed, total, rtol=0.01):
+        raise MeasurementError(f"the devices add to {summed:.4g}, not to onoise_total {total:.4g}")
+    return total, {name: tuple(parts) for name, parts in devices.items()}
+
+
+def part_of(name, names):
+    """The device whose part name is, or None for a device's own total."""
+    cut = max(name.rfind("."), name.rfind("_"))
+    if cut > 0 and name[:cut] in names:
+        return name[:cut]
+    return None
+
+
+def short_name(name):
+    """Instance path without the simulator's prefix and the kit's model suffix."""
+    name = re.sub(r"^m\.xdut\.", "", name)
+    return re.sub(r"\.msky130_fd_pr__\w+$", "", name)

@@ -7,6 +7,18 @@ from figures.waves import read
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 
+# noise2 as the bench prints it: a memory device of 4e-4 V rms (flicker 1e-4) and a resistor of 3e-4
+NOISE2 = """inoise_total = 2.0e-03
+onoise_total = 5.0000000000e-04
+onoise_total.m.xdut.xcore.xmemory.xmf.msky130_fd_pr__nfet_01v8_lvt = 4.0000000000e-04
+onoise_total.m.xdut.xcore.xmemory.xmf.msky130_fd_pr__nfet_01v8_lvt.1overf = 1.0000000000e-04
+onoise_total.m.xdut.xcore.xmemory.xmf.msky130_fd_pr__nfet_01v8_lvt.id = 3.8729833462e-04
+onoise_total.m.xdut.xcore.xmemory.xmf.msky130_fd_pr__nfet_01v8_lvt.rg = 0.0000000000e+00
+onoise_total_rsense = 3.0000000000e-04
+onoise_total_rsense_1overf = 0.0000000000e+00
+onoise_total_rsense_thermal = 3.0000000000e-04
+"""
+
 
 def rc_density(frequency, resistance, capacitance):
     return np.sqrt(4 * BOLTZMANN * KELVIN * resistance) / np.abs(1 + 2j * np.pi * frequency * resistance * capacitance)
@@ -61,7 +73,7 @@ def test_post_noise(tmp_path, monkeypatch):
     for name, level in (("noise_sample.dat", 1e-8), ("noise_read.dat", 4e-18)):
         rows = "".join(f" {f:.10e} {level:.10e}\n" for f in frequency)
         (tmp_path / name).write_text(" frequency onoise_spectrum\n" + rows)
-    (tmp_path / "run.log").write_text("gf_transimpedance = 5.000000e+03\nload_resistance = 1.5e+03\n")
+    (tmp_path / "run.log").write_text("gf_transimpedance = 5.000000e+03\nload_resistance = 1.5e+03\n" + NOISE2)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     found = dict(post_noise.measure())
     band = np.sqrt(1e11 - 1e5)
@@ -76,6 +88,43 @@ def test_post_noise(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("load_resistance = 1.5e+03\n")
     with pytest.raises(MeasurementError, match="no gf_transimpedance"):
         post_noise.measure()
-    (tmp_path / "run.log").write_text("gf_transimpedance = 5.000000e+03\n")
+    (tmp_path / "run.log").write_text("gf_transimpedance = 5.000000e+03\n" + NOISE2)
     with pytest.raises(MeasurementError, match="no load_resistance"):
         post_noise.measure()
+    (tmp_path / "run.log").write_text("gf_transimpedance = 5.000000e+03\nload_resistance = 1.5e+03\n")
+    with pytest.raises(MeasurementError, match="no onoise_total"):
+        post_noise.measure()
+
+
+def test_contributions_split_devices_from_their_parts():
+    total, devices = noise.contributions(NOISE2)
+    assert total == pytest.approx(5e-4)
+    assert devices == {
+        "m.xdut.xcore.xmemory.xmf.msky130_fd_pr__nfet_01v8_lvt": pytest.approx((4e-4, 1e-4)),
+        "rsense": pytest.approx((3e-4, 0.0)),
+    }
+    assert noise.short_name("m.xdut.xcore.xmemory.xmf.msky130_fd_pr__nfet_01v8_lvt") == "xcore.xmemory.xmf"
+
+
+def test_breakdown_in_held_current(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(NOISE2)
+    lines = post_noise.breakdown(tmp_path / "run.log", 2e-4)
+    assert lines[1].split() == ["80.00", "nA,", "flicker", "20.00", "nA", "xcore.xmemory.xmf"]
+    assert lines[2].split() == ["60.00", "nA,", "flicker", "0.00", "nA", "rsense"]
+    assert lines[-1].split() == ["100.00", "nA", "all", "devices"]
+
+
+@pytest.mark.parametrize(
+    "garbled, message",
+    [
+        ("gf_transimpedance = 5e3\n", "no onoise_total"),
+        (NOISE2.replace("onoise_total = 5.0000000000e-04\n", ""), "no onoise_total"),
+        (NOISE2.replace("= 3.0000000000e-04\nonoise_total_rsense_1overf", "= 3.0e-0x4\nonoise_total_rsense_1overf"), "not a number"),
+        (NOISE2.replace("onoise_total = 5.0000000000e-04", "onoise_total = 6.0000000000e-04"), "not to onoise_total"),
+        (NOISE2.replace("_lvt = 4.0000000000e-04", "_lvt = nan"), "not finite"),
+        ("onoise_total = 5.0e-04\n", "no device noise"),
+    ],
+)
+def test_garbled_noise2_fails(garbled, message):
+    with pytest.raises(MeasurementError, match=message):
+        noise.contributions(garbled)
