@@ -41,7 +41,7 @@ xmjf vdd aj ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xmjfb ls vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA follower bias
 xmja vcb ls vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ common-source amplifier, weak inversion
 xmjl vcb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA load
-xcjc vcb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop, 0.2 pF
+xcjc vcb vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ dominant pole of the cascode loop, 0.34 pF, since the own well raised the loop gain
 
 * vref, a one-tenth replica of the memory at mid-scale
 xmrp vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, a tenth of J plus mid-scale input
