@@ -2,38 +2,33 @@
 .subckt pacsi_bias vdd vss iref sum vbn vbp vref
 
 * Reference diode
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the bench's 10 uA
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the bench's 10 uA; 64 um2 for its flicker noise, which J copies tenfold
 
 * vbp master
-xmpn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies 10 uA
+xmpn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies 10 uA, as large as the diode
 xmpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA diode, about 0.26 V overdrive
+xcbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 6 pF in all with the diode's 1/gm, a pole near 2 MHz that keeps the masters' noise out of J
+xcbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcbp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcbp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcbp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * vbn master, regenerated from vbp so the reference pin stays a plain diode
 xmnp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies 10 uA
 xmnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode
 
-* Low-pass from vbp to J's gates, so the masters' noise stays out of J
-xmjr1 vbr1 vdd vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.1 to 0.25 MOhm each without DC current; a 20 um channel left ss_cold without an operating point
-xmjr2 vbr2 vdd vbr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmjr3 vbr3 vdd vbr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmjr4 vbr4 vdd vbr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmjr5 vbr5 vdd vbr4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmjr6 vbj vdd vbr5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcjr1 vbj vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 6 pF in all, a pole near 20 kHz at ff_hot
-xcjr2 vbj vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcjr3 vbj vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-
 * J, ten copies of the vbp master
-xmj1 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one tenth of J each
-xmj2 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmj3 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmj4 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmj5 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmj6 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmj7 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmj8 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmj9 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmj10 aj vbj vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj1 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one tenth of J each
+xmj2 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj3 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj4 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj5 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj6 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj7 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj8 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj9 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmj10 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Regulated cascode of J
 xmjc sum vcb aj aj sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well at aj, so vcb clears 0.1 V at ff_hot without the body effect

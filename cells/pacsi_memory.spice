@@ -8,7 +8,7 @@ xmc3 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.
 xmc4 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * Fine memory, one fifth, so its loop settles the coarse error within epsilon
-xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ g_mf about 0.4 mS at 200 uA total
+xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ g_mf 0.28 mS at 125 C, ff, 200 uA total, so C_gf / g_mf stays at 2.2 ns there, under epsilon / 5
 xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, sized for injection on gf; sampled noise falls with it
 
 * Memory switches
