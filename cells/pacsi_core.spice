@@ -8,7 +8,4 @@ xbias vdd vss iref sum vbn vbp vref pacsi_bias
 xmemory vss in sum drain hold p1c p1 p2 p2b p2d pacsi_memory
 xboost vdd vss sum drain vbp pacsi_boost
 
-* Wire-load estimates, until the core is drawn
-csum sum vss 20f
-cdrain drain vss 10f
 .ends pacsi_core

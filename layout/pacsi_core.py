@@ -1,0 +1,332 @@
+# pacsi_core drawn with klayout.db: device rows, met2 track channels, met3 risers, MIMs on the left
+import os
+import sys
+
+import klayout.db as db
+
+OUT = "build/gds/pacsi_core.gds"
+
+# Devices of cells/pacsi_bias.spice, pacsi_memory.spice and pacsi_boost.spice, line by line:
+# name, kind, drain, gate, source, W, L, fingers (W and L in um)
+DEVICES = [
+    # pacsi_bias
+    ("xmref", "nfet", "iref", "iref", "vss", 2, 2, 2),
+    ("xmpn", "nfet", "vbp", "iref", "vss", 2, 2, 2),
+    ("xmpref", "pfet", "vbp", "vbp", "vdd", 10, 2, 2),
+    ("xmnp", "pfet", "vbn", "vbp", "vdd", 10, 2, 2),
+    ("xmnref", "nfet", "vbn", "vbn", "vss", 2, 2, 2),
+    ("xmj1", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj2", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj3", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj4", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj5", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj6", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj7", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj8", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj9", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmj10", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
+    ("xmjc", "pfet", "sum", "vcb", "aj", 40, 0.5, 8),
+    ("xmjf", "nfet", "vdd", "aj", "ls", 4, 0.5, 1),
+    ("xmjfb", "nfet", "ls", "vbn", "vss", 1, 2, 1),
+    ("xmja", "nfet", "vcb", "ls", "vss", 10, 1, 2),
+    ("xmjl", "pfet", "vcb", "vbp", "vdd", 5, 2, 1),
+    ("xmrp", "pfet", "vref", "vbp", "vdd", 20, 2, 4),
+    ("xmr", "nfet_lvt", "vref", "vref", "vss", 4.5, 1, 2),
+    # pacsi_memory
+    ("xmc1", "nfet_lvt", "drain", "gc", "vss", 9, 1, 4),
+    ("xmc2", "nfet_lvt", "drain", "gc", "vss", 9, 1, 4),
+    ("xmc3", "nfet_lvt", "drain", "gc", "vss", 9, 1, 4),
+    ("xmc4", "nfet_lvt", "drain", "gc", "vss", 9, 1, 4),
+    ("xmf", "nfet_lvt", "drain", "gf", "vss", 9, 1, 4),
+    ("xsc", "nfet", "gc", "p1c", "sum", 2, 0.15, 1),
+    ("xsf", "nfet", "gf", "p1", "sum", 2, 0.15, 1),
+    ("xsin", "nfet", "in", "p2b", "sum", 16, 0.15, 4),
+    ("xsdump", "nfet", "in", "p2d", "dump", 16, 0.15, 4),
+    ("xmdump", "nfet_lvt", "dump", "dump", "vss", 8, 1, 2),
+    ("xmdump2", "nfet_lvt", "dump", "dump", "vss", 8, 1, 2),
+    ("xmdump3", "nfet_lvt", "dump", "dump", "vss", 8, 1, 2),
+    ("xmdump4", "nfet_lvt", "dump", "dump", "vss", 8, 1, 2),
+    ("xmdump5", "nfet_lvt", "dump", "dump", "vss", 8, 1, 2),
+    ("xsout", "nfet", "sum", "p2", "hold", 16, 0.15, 4),
+    # pacsi_boost
+    ("xmcas", "nfet_lvt", "sum", "vcg", "drain", 60, 0.5, 12),
+    ("xmamp", "nfet", "vcg", "drain", "vss", 80, 0.5, 16),
+    ("xmload", "pfet", "vcg", "vbp", "vdd", 1, 2, 1),
+]
+
+# MIMs: name, top plate, bottom plate, W, L
+CAPACITORS = [
+    ("xcjc", "vcb", "vss", 10, 10),
+    ("xcf", "gf", "vss", 17, 17),
+    ("xccomp", "vcg", "vss", 5, 5),
+]
+
+# Rows from the bottom, each a list of diffusion islands. An island names its devices in order,
+# all fingers of each or a share ("xmc1", 2) of them; "dummy" is one shorted finger on the body's supply.
+ROWS = [
+    ("nfet", [["xsc", "xsf"], ["xsin", "xsout"], ["xsdump"]]),
+    ("nfet", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn", "xmnref", "xmjfb"]]),
+    ("nfet_lvt", [
+        ["dummy", ("xmc1", 2), ("xmc2", 2), ("xmf", 2), ("xmc3", 2), ("xmc4", 2), "xmr",
+         ("xmc4", 2), ("xmc3", 2), ("xmf", 2), ("xmc2", 2), ("xmc1", 2), "dummy"],
+        ["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"],
+        ["xmcas"]]),
+    ("pfet", [["xmjc"], ["xmnp", "xmrp", "xmjl"], ["xmload"]]),
+    ("pfet", [["dummy", "xmj1", "xmj2", "xmj3", "xmj4", "xmj5", "xmpref",
+               "xmj6", "xmj7", "xmj8", "xmj9", "xmj10", "dummy"]]),
+]
+
+PORTS = "vdd vss iref in hold p1c p1 p2 p2b p2d vbn vbp vref".split()
+
+# Kit layers, from sky130A.lyp
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
+POLY, LICON, LI, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+MET3_LABEL = (70, 5)
+
+# Rules used below, in um
+SD = 0.34          # source or drain strip between gates
+CUT = 0.17         # licon and mcon
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+STUB = 0.26        # met1 stub over mcon and via1
+TRACK = 0.3        # met2 track
+TRACK_PITCH = 0.6
+RISER = 0.4        # met3 riser
+RISER_PITCH = 0.8
+PAD_GAP = 0.25     # gate licon above the diffusion
+ISLAND_GAP = 1.0
+TAP_HEIGHT = 0.41
+MIM_GAP = 2.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("pacsi_core")
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    """Down to the 5 nm grid."""
+    return (nm(value) // 5) * 5 / 1000
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts(length, size, pitch, margin):
+    """Offsets of the cuts that fit along a length, centred."""
+    count = int((length - 2 * margin - size) / pitch + 1e-9) + 1
+    start = snap((length - (count - 1) * pitch - size) / 2)
+    return [start + k * pitch for k in range(count)]
+
+
+devices = {row[0]: dict(zip(("kind", "d", "g", "s", "w", "l", "nf"), row[1:])) for row in DEVICES}
+
+
+def walk(entries, start, body, length):
+    """Gates (device, gate net, L) and strip nets from a first strip on start, or None where two devices share no strip."""
+    nets, gates = [start], []
+    for name, count in entries:
+        device = devices.get(name, {"d": body, "g": body, "s": body, "l": length})
+        for _ in range(count):
+            if nets[-1] == device["s"]:
+                nets.append(device["d"])
+            elif nets[-1] == device["d"]:
+                nets.append(device["s"])
+            else:
+                return None
+            gates.append((name, device["g"], device["l"]))
+    return gates, nets
+
+
+def fingers_of(island, body):
+    """The island's finger width, gates and strip nets."""
+    entries = []
+    for entry in island:
+        name, count = (entry, None) if isinstance(entry, str) else entry
+        entries.append((name, 1 if name == "dummy" else devices[name]["nf"] if count is None else count))
+    real = [devices[name] for name, _ in entries if name != "dummy"]
+    width = real[0]["w"] / real[0]["nf"]
+    for device in real:
+        assert abs(device["w"] / device["nf"] - width) < 1e-9, f"unequal finger widths in {island}"
+    for start in (body,) if entries[0][0] == "dummy" else (real[0]["s"], real[0]["d"]):
+        found = walk(entries, start, body, real[0]["l"])
+        if found:
+            return (width,) + found
+    sys.exit(f"island {island} cannot be walked: two neighbours share no strip")
+
+
+# Counted once each, so that every device is drawn whole
+drawn = {}
+for kind, islands in ROWS:
+    body = "vdd" if kind == "pfet" else "vss"
+    for island in islands:
+        _, gates, _ = fingers_of(island, body)
+        for name, _, _ in gates:
+            if name != "dummy":
+                assert devices[name]["kind"] == kind, f"{name} is not a {kind}"
+                drawn[name] = drawn.get(name, 0) + 1
+for name, device in devices.items():
+    assert drawn.get(name) == device["nf"], f"{name}: {drawn.get(name, 0)} of {device['nf']} fingers placed"
+
+# Riser columns: vss first, beside the MIMs' bottom plates
+nets = ["vss"] + sorted({net for d in devices.values() for net in (d["d"], d["g"], d["s"])} - {"vss"} | {"vdd"})
+mim_width = max(c[3] for c in CAPACITORS) + 0.28
+riser_x = {net: mim_width + MIM_GAP + RISER / 2 + k * RISER_PITCH for k, net in enumerate(nets)}
+rows_x = riser_x[nets[-1]] + RISER_PITCH + 1.5
+
+tracks = {net: [] for net in nets}   # (y, x from, x to) of each net's met2 tracks
+
+
+def channel(base, stubs):
+    """Tracks for stubs [(x, net)] from base upward; returns each net's y and the channel's top."""
+    order = []
+    for _, net in stubs:
+        if net not in order:
+            order.append(net)
+    ys = {net: base + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(order)}
+    for net in order:
+        xs = [x for x, n in stubs if n == net]
+        tracks[net].append((ys[net], riser_x[net] - 0.3, max(xs) + 0.3))
+    return ys, base + len(order) * TRACK_PITCH - (TRACK_PITCH - TRACK)
+
+
+def via1(x, y):
+    square(VIA1, x, y, 0.15)
+
+
+def contact_column(x, y1, y2):
+    """Licons, li, mcons and a met1 stub over a strip from y1 to y2; returns the met1 top."""
+    for offset in cuts(y2 - y1, CUT, LICON_PITCH, 0.08):
+        square(LICON, x, y1 + offset + CUT / 2, CUT)
+    licons = cuts(y2 - y1, CUT, LICON_PITCH, 0.08)
+    low, high = y1 + licons[0], y1 + licons[-1] + CUT
+    box(LI, x - CUT / 2, low - 0.08, x + CUT / 2, high + 0.08)
+    mcons = cuts(high - low, CUT, MCON_PITCH, 0)
+    for offset in mcons:
+        square(MCON, x, low + offset + CUT / 2, CUT)
+    return low + mcons[0] - 0.06, low + mcons[-1] + CUT + 0.06
+
+
+def stub(x, y_from, y_to):
+    box(MET1, x - STUB / 2, y_from, x + STUB / 2, y_to)
+
+
+y = 0.0
+for kind, islands in ROWS:
+    body = "vdd" if kind == "pfet" else "vss"
+    walked = [fingers_of(island, body) for island in islands]
+
+    # Islands from the left, with the x of every gate and strip
+    placed, x = [], rows_x
+    for width, gates, strips in walked:
+        strip_x, gate_x = [x + SD / 2], []
+        for _, _, length in gates:
+            gate_x.append(strip_x[-1] + SD / 2 + length / 2)
+            strip_x.append(gate_x[-1] + length / 2 + SD / 2)
+        placed.append((width, gates, strips, strip_x, gate_x, x, strip_x[-1] + SD / 2))
+        x = strip_x[-1] + SD / 2 + ISLAND_GAP
+    row_end = x - ISLAND_GAP
+
+    # Tap strip, contacted along its length, with its stub at the left
+    tap_y = y
+    tap_left = rows_x - 1.2
+    box(TAP, tap_left, tap_y, row_end, tap_y + TAP_HEIGHT)
+    box(PSDM if body == "vss" else NSDM, tap_left - 0.125, tap_y - 0.125, row_end + 0.125, tap_y + TAP_HEIGHT + 0.125)
+    for offset in cuts(row_end - tap_left, CUT, LICON_PITCH, 0.06):
+        square(LICON, tap_left + offset + CUT / 2, tap_y + TAP_HEIGHT / 2, CUT)
+    licons = cuts(row_end - tap_left, CUT, LICON_PITCH, 0.06)
+    box(LI, tap_left + licons[0] - 0.08, tap_y + 0.12, tap_left + licons[-1] + CUT + 0.08, tap_y + 0.29)
+    tap_stub_x = tap_left + licons[0] + CUT / 2
+    square(MCON, tap_stub_x, tap_y + TAP_HEIGHT / 2, CUT)
+
+    # Strip channel under the islands
+    strip_stubs = [(tap_stub_x, body)]
+    for width, gates, strips, strip_x, gate_x, _, _ in placed:
+        strip_stubs += list(zip(strip_x, strips))
+    ys, channel_top = channel(tap_y + TAP_HEIGHT + 0.6, strip_stubs)
+    stub(tap_stub_x, tap_y + TAP_HEIGHT / 2 - CUT / 2 - 0.06, ys[body] + 0.16)
+    via1(tap_stub_x, ys[body])
+
+    # Islands: diffusion, gates with their pads, contacted strips
+    diff_y = channel_top + 0.55
+    tallest = max(p[0] for p in placed)
+    gate_stubs = []
+    for width, gates, strips, strip_x, gate_x, left, right in placed:
+        top_y = diff_y + width
+        box(DIFF, left, diff_y, right, top_y)
+        for sx, net in zip(strip_x, strips):
+            low, high = contact_column(sx, diff_y, top_y)
+            stub(sx, ys[net] - 0.16, high)
+            via1(sx, ys[net])
+        pad_y = top_y + PAD_GAP
+        for gx, (_, net, length) in zip(gate_x, gates):
+            half = max(length / 2, 0.135)
+            box(POLY, gx - length / 2, diff_y - 0.13, gx + length / 2, pad_y + CUT + 0.08)
+            box(POLY, gx - half, pad_y - 0.08, gx + half, pad_y + CUT + 0.08)
+            square(LICON, gx, pad_y + CUT / 2, CUT)
+            box(LI, gx - CUT / 2, pad_y - 0.08, gx + CUT / 2, pad_y + CUT + 0.13)
+            square(MCON, gx, pad_y + CUT / 2, CUT)
+            gate_stubs.append((gx, net, pad_y - 0.06))
+        box(NPC, gate_x[0] - CUT / 2 - 0.1, pad_y - 0.1, gate_x[-1] + CUT / 2 + 0.1, pad_y + CUT + 0.1)
+
+    highest = diff_y + tallest
+    box(NSDM if body == "vss" else PSDM, rows_x - 0.125, diff_y - 0.125, row_end + 0.125, highest + 0.125)
+    if kind == "nfet_lvt":
+        box(LVTN, rows_x - 0.2, diff_y - 0.2, row_end + 0.2, highest + 0.2)
+    if kind == "pfet":
+        box(NWELL, tap_left - 0.3, tap_y - 0.3, row_end + 0.3, highest + 0.3)
+
+    # Gate channel over the islands
+    gys, channel_top = channel(highest + PAD_GAP + CUT + 0.6, [(gx, net) for gx, net, _ in gate_stubs])
+    for gx, net, low in gate_stubs:
+        stub(gx, low, gys[net] + 0.16)
+        via1(gx, gys[net])
+    y = channel_top + 0.8
+
+rows_top = y
+
+# MIMs stacked on the left, bottom plates bridged to the vss riser, top plates on met4 to their risers
+reach = {net: [] for net in nets}
+mim_y = 0.0
+for name, top_net, bottom_net, w, l in CAPACITORS:
+    x1, y1 = 0.14, mim_y + 0.14
+    box(CAPM, x1, y1, x1 + w, y1 + l)
+    box(MET3, 0, mim_y, x1 + w + 0.14, y1 + l + 0.14)
+    box(MET3, x1 + w, y1 + l / 2 - 0.5, riser_x[bottom_net], y1 + l / 2 + 0.5)
+    reach[bottom_net].append(y1 + l / 2)
+    for ox in cuts(w, 0.2, 1.2, 0.14):
+        for oy in cuts(l, 0.2, 1.2, 0.14):
+            square(VIA3, x1 + ox + 0.1, y1 + oy + 0.1, 0.2)
+    box(MET4, x1, y1, x1 + w, y1 + l)
+    strip_y = y1 + l / 2
+    box(MET4, x1 + w - 0.5, strip_y - 0.25, riser_x[top_net] + 0.25, strip_y + 0.25)
+    square(VIA3, riser_x[top_net], strip_y, 0.2)
+    reach[top_net].append(strip_y)
+    mim_y += l + 0.28 + MIM_GAP
+
+# Tracks, risers, vias where they cross, and the port labels on the risers
+for net in nets:
+    for ty, tx1, tx2 in tracks[net]:
+        box(MET2, tx1, ty - TRACK / 2, tx2, ty + TRACK / 2)
+        square(VIA2, riser_x[net], ty, 0.2)
+    spots = [t[0] for t in tracks[net]] + reach[net]
+    low, high = min(spots) - 0.3, max(spots) + 0.3
+    rx = riser_x[net]
+    box(MET3, rx - RISER / 2, low, rx + RISER / 2, max(high, low + 0.8))
+    if net in PORTS:
+        top.shapes(layout.layer(*MET3_LABEL)).insert(db.Text(net, nm(rx), nm((low + high) / 2)))
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+print(f"{OUT}: {len(DEVICES)} devices, {len(CAPACITORS)} MIMs, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
