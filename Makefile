@@ -1,9 +1,10 @@
 # pacsi build and check targets
 PYTHON := .venv/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := build/signoff/pacsi/spec
 
-.PHONY: all venv sim corners mismatch unit signoff test model layout budget datasheet clean
+.PHONY: all venv sim corners mismatch unit signoff test model gds layout budget datasheet clean
 
 all: test
 
@@ -42,7 +43,14 @@ signoff: $(PYTHON)
 
 test: unit signoff
 
-model layout budget datasheet:
+# The drawn core, then its extracted netlist for the benches
+gds:
+	$(PYTHON_EXE) layout/pacsi_core.py
+
+layout: gds
+	signoff extract signoff/pacsi_core.toml
+
+model budget datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

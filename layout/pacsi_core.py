@@ -180,7 +180,7 @@ for name, device in devices.items():
     assert drawn.get(name) == device["nf"], f"{name}: {drawn.get(name, 0)} of {device['nf']} fingers placed"
 
 # Riser columns: vss first, beside the MIMs' bottom plates
-nets = ["vss"] + sorted({net for d in devices.values() for net in (d["d"], d["g"], d["s"])} - {"vss"} | {"vdd"})
+nets = ["vss"] + sorted(({net for d in devices.values() for net in (d["d"], d["g"], d["s"])} | set(PORTS)) - {"vss"})
 mim_width = max(c[3] for c in CAPACITORS) + 0.28
 riser_x = {net: mim_width + MIM_GAP + RISER / 2 + k * RISER_PITCH for k, net in enumerate(nets)}
 rows_x = riser_x[nets[-1]] + RISER_PITCH + 1.5
@@ -320,7 +320,8 @@ for net in nets:
     for ty, tx1, tx2 in tracks[net]:
         box(MET2, tx1, ty - TRACK / 2, tx2, ty + TRACK / 2)
         square(VIA2, riser_x[net], ty, 0.2)
-    spots = [t[0] for t in tracks[net]] + reach[net]
+    # A port that no device reaches still gets its labelled piece, so that the ports stay the schematic's
+    spots = [t[0] for t in tracks[net]] + reach[net] or [0.3]
     low, high = min(spots) - 0.3, max(spots) + 0.3
     rx = riser_x[net]
     box(MET3, rx - RISER / 2, low, rx + RISER / 2, max(high, low + 0.8))
