@@ -78,6 +78,10 @@ ROWS = [
 
 PORTS = "vdd vss iref in hold p1c p1 p2 p2b p2d vbn vbp vref".split()
 
+# Inner nets labelled with their schematic names, so that benches still find them under a layout fault
+INNER = {"sum": "sum", "drain": "drain", "gc": "xmemory/gc", "gf": "xmemory/gf", "dump": "xmemory/dump",
+         "aj": "xbias/aj", "ls": "xbias/ls", "vcb": "xbias/vcb", "vcg": "xboost/vcg"}
+
 # Kit layers, from sky130A.lyp
 NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
 NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
@@ -179,10 +183,10 @@ for kind, islands in ROWS:
 for name, device in devices.items():
     assert drawn.get(name) == device["nf"], f"{name}: {drawn.get(name, 0)} of {device['nf']} fingers placed"
 
-# Riser columns: vss first, beside the MIMs' bottom plates
-nets = ["vss"] + sorted(({net for d in devices.values() for net in (d["d"], d["g"], d["s"])} | set(PORTS)) - {"vss"})
-mim_width = max(c[3] for c in CAPACITORS) + 0.28
-riser_x = {net: mim_width + MIM_GAP + RISER / 2 + k * RISER_PITCH for k, net in enumerate(nets)}
+# Riser columns left of the rows, vss last, so that met3 bridges reach the MIMs' bottom plates over the rows
+nets = sorted(({net for d in devices.values() for net in (d["d"], d["g"], d["s"])} | set(PORTS)) - {"vss"}) + ["vss"]
+assert {c[2] for c in CAPACITORS} == {"vss"}, "every bottom plate is bridged to the vss riser"
+riser_x = {net: RISER / 2 + k * RISER_PITCH for k, net in enumerate(nets)}
 rows_x = riser_x[nets[-1]] + RISER_PITCH + 1.5
 
 tracks = {net: [] for net in nets}   # (y, x from, x to) of each net's met2 tracks
@@ -296,21 +300,22 @@ for kind, islands in ROWS:
 
 rows_top = y
 
-# MIMs stacked on the left, bottom plates bridged to the vss riser, top plates on met4 to their risers
+# MIMs stacked over the rows' left end: bottom plates bridged to the vss riser on met3, top plates on met4 to theirs
 reach = {net: [] for net in nets}
+mim_x = riser_x["vss"] + RISER / 2 + MIM_GAP
 mim_y = 0.0
 for name, top_net, bottom_net, w, l in CAPACITORS:
-    x1, y1 = 0.14, mim_y + 0.14
+    x1, y1 = mim_x + 0.14, mim_y + 0.14
     box(CAPM, x1, y1, x1 + w, y1 + l)
-    box(MET3, 0, mim_y, x1 + w + 0.14, y1 + l + 0.14)
-    box(MET3, x1 + w, y1 + l / 2 - 0.5, riser_x[bottom_net], y1 + l / 2 + 0.5)
+    box(MET3, mim_x, mim_y, x1 + w + 0.14, y1 + l + 0.14)
+    box(MET3, riser_x[bottom_net], y1 + l / 2 - 0.5, mim_x, y1 + l / 2 + 0.5)
     reach[bottom_net].append(y1 + l / 2)
     for ox in cuts(w, 0.2, 1.2, 0.14):
         for oy in cuts(l, 0.2, 1.2, 0.14):
             square(VIA3, x1 + ox + 0.1, y1 + oy + 0.1, 0.2)
     box(MET4, x1, y1, x1 + w, y1 + l)
-    strip_y = y1 + l / 2
-    box(MET4, x1 + w - 0.5, strip_y - 0.25, riser_x[top_net] + 0.25, strip_y + 0.25)
+    strip_y = y1 + l / 2 + 1.0
+    box(MET4, riser_x[top_net] - 0.25, strip_y - 0.25, x1 + 0.5, strip_y + 0.25)
     square(VIA3, riser_x[top_net], strip_y, 0.2)
     reach[top_net].append(strip_y)
     mim_y += l + 0.28 + MIM_GAP
@@ -325,8 +330,8 @@ for net in nets:
     low, high = min(spots) - 0.3, max(spots) + 0.3
     rx = riser_x[net]
     box(MET3, rx - RISER / 2, low, rx + RISER / 2, max(high, low + 0.8))
-    if net in PORTS:
-        top.shapes(layout.layer(*MET3_LABEL)).insert(db.Text(net, nm(rx), nm((low + high) / 2)))
+    if net in PORTS or net in INNER:
+        top.shapes(layout.layer(*MET3_LABEL)).insert(db.Text(INNER.get(net, net), nm(rx), nm((low + high) / 2)))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
