@@ -62,15 +62,15 @@ CAPACITORS = [
 ]
 
 # Rows from the bottom, each a list of diffusion islands. An island names its devices in order,
-# all fingers of each or a share ("xmc1", 2) of them; "dummy" is one shorted finger on the body's supply.
+# all fingers of each or a share ("xmc1", 0.5) of them; "dummy" is one shorted finger on the body's supply.
 ROWS = [
     ("nfet", [["xsc", "xsf"], ["xsin", "xsout"], ["xsdump"]]),
     ("nfet", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn", "xmnref", "xmjfb"]]),
     ("nfet_lvt", [
-        ["dummy", ("xmc1", 2), ("xmc2", 2), ("xmf", 2), ("xmc3", 2), ("xmc4", 2), "xmr",
-         ("xmc4", 2), ("xmc3", 2), ("xmf", 2), ("xmc2", 2), ("xmc1", 2), "dummy"],
-        ["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"],
-        ["xmcas"]]),
+        ["xmcas"],
+        ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmc4", 0.5), "xmr",
+         ("xmc4", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"],
+        ["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"]]),
     ("pfet", [["xmjc"], ["xmnp", "xmrp", "xmjl"], ["xmload"]]),
     ("pfet", [["dummy", "xmj1", "xmj2", "xmj3", "xmj4", "xmj5", "xmpref",
                "xmj6", "xmj7", "xmj8", "xmj9", "xmj10", "dummy"]]),
@@ -119,6 +119,11 @@ def snap(value):
     return (nm(value) // 5) * 5 / 1000
 
 
+def grid(value):
+    """To the nearest point of the 5 nm grid."""
+    return round(value / 0.005) * 0.005
+
+
 def box(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
@@ -157,12 +162,15 @@ def fingers_of(island, body):
     """The island's finger width, gates and strip nets."""
     entries = []
     for entry in island:
-        name, count = (entry, None) if isinstance(entry, str) else entry
-        entries.append((name, 1 if name == "dummy" else devices[name]["nf"] if count is None else count))
+        name, share = (entry, 1) if isinstance(entry, str) else entry
+        count = 1 if name == "dummy" else devices[name]["nf"] * share
+        assert count == int(count), f"{name}: {share} of {devices[name]['nf']} fingers is no whole number"
+        entries.append((name, int(count)))
     real = [devices[name] for name, _ in entries if name != "dummy"]
     width = real[0]["w"] / real[0]["nf"]
     for device in real:
         assert abs(device["w"] / device["nf"] - width) < 1e-9, f"unequal finger widths in {island}"
+    width = grid(width)
     for start in (body,) if entries[0][0] == "dummy" else (real[0]["s"], real[0]["d"]):
         found = walk(entries, start, body, real[0]["l"])
         if found:
@@ -183,8 +191,14 @@ for kind, islands in ROWS:
 for name, device in devices.items():
     assert drawn.get(name) == device["nf"], f"{name}: {drawn.get(name, 0)} of {device['nf']} fingers placed"
 
-# Riser columns left of the rows, vss last, so that met3 bridges reach the MIMs' bottom plates over the rows
-nets = sorted(({net for d in devices.values() for net in (d["d"], d["g"], d["s"])} | set(PORTS)) - {"vss"}) + ["vss"]
+# Riser columns left of the rows. vss comes last, so that met3 bridges reach the MIMs' bottom plates over the rows,
+# and the held gates gc and gf stand between quiet bias nets.
+RISERS = "aj drain dump hold in iref ls p1 p1c p2 p2b p2d sum vcb vcg vbn gc vref gf vbp vdd vss".split()
+HELD, SHIELD = ("gc", "gf"), "vss"
+nets = RISERS
+used = {net for d in devices.values() for net in (d["d"], d["g"], d["s"])} | set(PORTS)
+assert used == set(RISERS) and RISERS[-1] == "vss", f"the risers are to be {sorted(used)}, with vss last"
+assert {c[1] for c in CAPACITORS} | {c[2] for c in CAPACITORS} <= used
 assert {c[2] for c in CAPACITORS} == {"vss"}, "every bottom plate is bridged to the vss riser"
 riser_x = {net: RISER / 2 + k * RISER_PITCH for k, net in enumerate(nets)}
 rows_x = riser_x[nets[-1]] + RISER_PITCH + 1.5
@@ -193,16 +207,25 @@ tracks = {net: [] for net in nets}   # (y, x from, x to) of each net's met2 trac
 
 
 def channel(base, stubs):
-    """Tracks for stubs [(x, net)] from base upward; returns each net's y and the channel's top."""
-    order = []
+    """Tracks for stubs [(x, net)] from base upward; returns the y of each net's first track and the channel's top.
+    A held gate's track gets a vss track on either side, so that no moving net couples into it along the row."""
+    laid = []
     for _, net in stubs:
-        if net not in order:
-            order.append(net)
-    ys = {net: base + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(order)}
-    for net in order:
-        xs = [x for x, n in stubs if n == net]
-        tracks[net].append((ys[net], riser_x[net] - 0.3, max(xs) + 0.3))
-    return ys, base + len(order) * TRACK_PITCH - (TRACK_PITCH - TRACK)
+        if net in laid:
+            continue
+        if net in HELD and laid and laid[-1] != SHIELD:
+            laid.append(SHIELD)
+        laid.append(net)
+        if net in HELD:
+            laid.append(SHIELD)
+    ys = {}
+    for k, net in enumerate(laid):
+        ys.setdefault(net, base + TRACK / 2 + k * TRACK_PITCH)
+    right = max(x for x, _ in stubs) + 0.3
+    for k, net in enumerate(laid):
+        end = right if net == SHIELD else max(x for x, n in stubs if n == net) + 0.3
+        tracks[net].append((base + TRACK / 2 + k * TRACK_PITCH, riser_x[net] - 0.3, end))
+    return ys, base + len(laid) * TRACK_PITCH - (TRACK_PITCH - TRACK)
 
 
 def via1(x, y):
@@ -305,6 +328,7 @@ reach = {net: [] for net in nets}
 mim_x = riser_x["vss"] + RISER / 2 + MIM_GAP
 mim_y = 0.0
 for name, top_net, bottom_net, w, l in CAPACITORS:
+    w, l = grid(w), grid(l)
     x1, y1 = mim_x + 0.14, mim_y + 0.14
     box(CAPM, x1, y1, x1 + w, y1 + l)
     box(MET3, mim_x, mim_y, x1 + w + 0.14, y1 + l + 0.14)
