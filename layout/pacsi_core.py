@@ -100,7 +100,7 @@ TRACK = 0.3        # met2 track
 TRACK_PITCH = 0.6
 RISER = 0.4        # met3 riser
 RISER_PITCH = 0.8
-PAD_GAP = 0.25     # gate licon above the diffusion
+PAD_GAP = 0.25     # gate licon above the diffusion: 0.19 by the rules, more so that gate and strip met1 clear by 0.14
 ISLAND_GAP = 1.0
 TAP_HEIGHT = 0.41
 MIM_GAP = 2.0
@@ -178,7 +178,7 @@ def fingers_of(island, body):
     sys.exit(f"island {island} cannot be walked: two neighbours share no strip")
 
 
-# Counted once each, so that every device is drawn whole
+# Every finger of every device placed once
 drawn = {}
 for kind, islands in ROWS:
     body = "vdd" if kind == "pfet" else "vss"
@@ -195,15 +195,14 @@ for name, device in devices.items():
 # and the held gates gc and gf stand between quiet bias nets.
 RISERS = "aj drain dump hold in iref ls p1 p1c p2 p2b p2d sum vcb vcg vbn gc vref gf vbp vdd vss".split()
 HELD, SHIELD = ("gc", "gf"), "vss"
-nets = RISERS
 used = {net for d in devices.values() for net in (d["d"], d["g"], d["s"])} | set(PORTS)
 assert used == set(RISERS) and RISERS[-1] == "vss", f"the risers are to be {sorted(used)}, with vss last"
 assert {c[1] for c in CAPACITORS} | {c[2] for c in CAPACITORS} <= used
 assert {c[2] for c in CAPACITORS} == {"vss"}, "every bottom plate is bridged to the vss riser"
-riser_x = {net: RISER / 2 + k * RISER_PITCH for k, net in enumerate(nets)}
-rows_x = riser_x[nets[-1]] + RISER_PITCH + 1.5
+riser_x = {net: RISER / 2 + k * RISER_PITCH for k, net in enumerate(RISERS)}
+rows_x = riser_x["vss"] + RISER_PITCH + 1.5
 
-tracks = {net: [] for net in nets}   # (y, x from, x to) of each net's met2 tracks
+tracks = {net: [] for net in RISERS}   # (y, x from, x to) of each net's met2 tracks
 
 
 def channel(base, stubs):
@@ -233,7 +232,7 @@ def via1(x, y):
 
 
 def contact_column(x, y1, y2):
-    """Licons, li, mcons and a met1 stub over a strip from y1 to y2; returns the met1 top."""
+    """Licons, li and mcons over a strip from y1 to y2; returns the bottom and top of the met1 that covers them."""
     for offset in cuts(y2 - y1, CUT, LICON_PITCH, 0.08):
         square(LICON, x, y1 + offset + CUT / 2, CUT)
     licons = cuts(y2 - y1, CUT, LICON_PITCH, 0.08)
@@ -321,10 +320,8 @@ for kind, islands in ROWS:
         via1(gx, gys[net])
     y = channel_top + 0.8
 
-rows_top = y
-
 # MIMs stacked over the rows' left end: bottom plates bridged to the vss riser on met3, top plates on met4 to theirs
-reach = {net: [] for net in nets}
+reach = {net: [] for net in RISERS}
 mim_x = riser_x["vss"] + RISER / 2 + MIM_GAP
 mim_y = 0.0
 for name, top_net, bottom_net, w, l in CAPACITORS:
@@ -345,7 +342,7 @@ for name, top_net, bottom_net, w, l in CAPACITORS:
     mim_y += l + 0.28 + MIM_GAP
 
 # Tracks, risers, vias where they cross, and the port labels on the risers
-for net in nets:
+for net in RISERS:
     for ty, tx1, tx2 in tracks[net]:
         box(MET2, tx1, ty - TRACK / 2, tx2, ty + TRACK / 2)
         square(VIA2, riser_x[net], ty, 0.2)
