@@ -15,9 +15,9 @@ xdut vdd 0 iref in out clk pacsi
 vp1c_force p1c_force 0 dc {vdd}
 rp1c_force p1c_force xdut.p1c 1 noisy=0
 vgc_force gc_force 0 dc 0
-rgc_force gc_force xdut.xcore.xmemory.gc 1e15 noisy=0
+rgc_force gc_force xdut.xcore.gc 1e15 noisy=0
 vgf_force gf_force 0 dc 0
-rgf_force gf_force xdut.xcore.xmemory.gf 1e15 noisy=0
+rgf_force gf_force xdut.xcore.gf 1e15 noisy=0
 
 * The read part is the cell's output current into an ac ground, as a voltage since .noise
 * takes no current output. The 1 F keeps the comparator diode's own noise out of vout, and
@@ -29,18 +29,18 @@ itest 0 load dc 0
 .control
 * Gates' levels with both switches closed
 op
-let gc_level = v(xdut.xcore.xmemory.gc)
-let gf_level = v(xdut.xcore.xmemory.gf)
+let gc_level = v(xdut.xcore.gc)
+let gf_level = v(xdut.xcore.gf)
 alter vgc_force dc = gc_level
 alter vgf_force dc = gf_level
 
 * Sampling, fine memory alone
 alter rgc_force = 1
 alter vp1c_force dc = 0
-tf v(xdut.xcore.xmemory.gf) isense
+tf v(xdut.xcore.gf) isense
 let gf_transimpedance = transfer_function
 print gf_transimpedance
-noise v(xdut.xcore.xmemory.gf) isense dec 20 100k 100G 1
+noise v(xdut.xcore.gf) isense dec 20 100k 100G 1
 set wr_singlescale
 set wr_vecnames
 setplot noise1

@@ -20,13 +20,13 @@ meas tran sum_p1_50 find v(xdut.xcore.sum) at=0.449u
 meas tran sum_p2_50 find v(xdut.xcore.sum) at=0.408u
 meas tran drain_p1_50 find v(xdut.xcore.drain) at=0.449u
 meas tran drain_p2_50 find v(xdut.xcore.drain) at=0.408u
-meas tran vcg_p1_50 find v(xdut.xcore.xboost.vcg) at=0.449u
-meas tran vcg_p2_50 find v(xdut.xcore.xboost.vcg) at=0.408u
+meas tran vcg_p1_50 find v(xdut.xcore.vcg) at=0.449u
+meas tran vcg_p2_50 find v(xdut.xcore.vcg) at=0.408u
 meas tran hold_p2_50 find v(xdut.hold) at=0.408u
 meas tran vref_50 find v(xdut.vref) at=0.408u
 meas tran in_p2_50 find v(in) at=0.408u
-meas tran aj_50 find v(xdut.xcore.xbias.aj) at=0.408u
-meas tran vcb_50 find v(xdut.xcore.xbias.vcb) at=0.408u
+meas tran aj_50 find v(xdut.xcore.aj) at=0.408u
+meas tran vcb_50 find v(xdut.xcore.vcb) at=0.408u
 meas tran vmg_p2_50 find v(xdut.xmirror.vmg) at=0.408u
 meas tran vcin_p2_50 find v(xdut.xmirror.vcin) at=0.408u
 meas tran vcout_p2_50 find v(xdut.xmirror.vcout) at=0.408u
@@ -44,13 +44,13 @@ meas tran sum_p1_150 find v(xdut.xcore.sum) at=0.449u
 meas tran sum_p2_150 find v(xdut.xcore.sum) at=0.408u
 meas tran drain_p1_150 find v(xdut.xcore.drain) at=0.449u
 meas tran drain_p2_150 find v(xdut.xcore.drain) at=0.408u
-meas tran vcg_p1_150 find v(xdut.xcore.xboost.vcg) at=0.449u
-meas tran vcg_p2_150 find v(xdut.xcore.xboost.vcg) at=0.408u
+meas tran vcg_p1_150 find v(xdut.xcore.vcg) at=0.449u
+meas tran vcg_p2_150 find v(xdut.xcore.vcg) at=0.408u
 meas tran hold_p2_150 find v(xdut.hold) at=0.408u
 meas tran vref_150 find v(xdut.vref) at=0.408u
 meas tran in_p2_150 find v(in) at=0.408u
-meas tran aj_150 find v(xdut.xcore.xbias.aj) at=0.408u
-meas tran vcb_150 find v(xdut.xcore.xbias.vcb) at=0.408u
+meas tran aj_150 find v(xdut.xcore.aj) at=0.408u
+meas tran vcb_150 find v(xdut.xcore.vcb) at=0.408u
 meas tran vmg_p2_150 find v(xdut.xmirror.vmg) at=0.408u
 meas tran vcin_p2_150 find v(xdut.xmirror.vcin) at=0.408u
 meas tran vcout_p2_150 find v(xdut.xmirror.vcout) at=0.408u

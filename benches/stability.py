@@ -23,14 +23,14 @@ LOOPS = [
     ("pm_mirror_deg", "pacsi_outmirror", "vcout", r"^xmcout"),
 ]
 INPUTS_UA = (50, 100, 150)
-MEMORY_GATES = {"vgc": ("xmemory", "gc"), "vgf": ("xmemory", "gf")}
+MEMORY_GATES = {"vgc": "gc", "vgf": "gf"}
 PHASES = {"p1": "xdut.p1", "p2": "xdut.p2"}
 TOP = "pacsi"
 FIXTURE = ROOT / "benches" / "fixture_parts.spice"
 TOP_FILE = ROOT / "cells" / "pacsi.spice"
 SWEEP = "dec 40 10 1e11"
 
-# An extracted core is flat, so its blocks' nets are x1_n inside pacsi_core
+# An extracted core is flat. The loop nets and held gates are ports of its blocks, so they keep their names in it.
 CORE = "pacsi_core"
 CORE_BLOCKS = {"pacsi_bias": "xbias", "pacsi_memory": "xmemory", "pacsi_boost": "xboost"}
 
@@ -67,11 +67,7 @@ def placed(loop, flat):
     figure, subcircuit, net, devices = loop
     if not flat or subcircuit not in CORE_BLOCKS:
         return loop
-    return figure, CORE, f"{CORE_BLOCKS[subcircuit]}_{net}", r"."
-
-
-def core_node(block, net, flat):
-    return f"xdut.xcore.{block}_{net}" if flat else f"xdut.xcore.{block}.{net}"
+    return figure, CORE, net, r"."
 
 
 def instance_paths(text, top=TOP, prefix="xdut"):
@@ -234,7 +230,7 @@ def measure(loops=LOOPS, beside=()):
         probes.append((net.lower(), found[0]))
     cells = folder / "cells_split.spice"
     cells.write_text(text)
-    gates = {name: core_node(block, net, flat) for name, (block, net) in MEMORY_GATES.items()}
+    gates = {name: f"xdut.xcore.{net}" for name, net in MEMORY_GATES.items()}
 
     # Sampling state, then the read state with the memory gates held where sampling left them
     results = {}

@@ -1,5 +1,5 @@
 * pacsi bias source: reference diode, J with its regulated cascode, amplifier biases and vref
-.subckt pacsi_bias vdd vss iref sum vbn vbp vref
+.subckt pacsi_bias vdd vss iref sum vbn vbp vref aj vcb
 
 * Reference diode
 xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the bench's 10 uA; 64 um2 for its flicker noise, which J copies tenfold
@@ -7,12 +7,9 @@ xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58
 * vbp master
 xmpn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies 10 uA, as large as the diode
 xmpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA diode, about 0.26 V overdrive
-xcbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 6 pF in all with the diode's 1/gm, a pole near 2 MHz that keeps the masters' noise out of J
+xcbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 6 pF in all, a pole near 4 MHz with the diode's 1/gm that keeps the masters' noise out of J; 12 pF delayed start-up past the first held sample
 xcbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcbp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcbp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcbp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * vbn master, regenerated from vbp so the reference pin stays a plain diode
 xmnp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies 10 uA

@@ -1,5 +1,5 @@
 * pacsi gain boost: lvt cascode at the memory drain and its common-source amplifier
-.subckt pacsi_boost vdd vss sum drain vbp
+.subckt pacsi_boost vdd vss sum drain vbp vcg
 
 xmcas sum vcg drain vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.1 V overdrive at 250 uA, it has 0.1 V of Vds at ss_cold
 xmamp vcg drain vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ deep weak inversion, keeps drain near 0.55 V at ss_cold

@@ -1,5 +1,5 @@
 * pacsi memory: coarse and fine memory transistors, their switches, input, dump and output switches
-.subckt pacsi_memory vss in sum drain hold p1c p1 p2 p2b p2d
+.subckt pacsi_memory vss in sum drain hold p1c p1 p2 p2b p2d gc gf
 
 * Coarse memory, four fifths of the W/L
 xmc1 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ W/L 36, 45 with the fine, so sum stays 0.1 V above drain and under 0.75 V at ss_cold
@@ -8,8 +8,8 @@ xmc3 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.
 xmc4 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * Fine memory, one fifth, so its loop settles the coarse error within epsilon
-xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ g_mf 0.28 mS at 125 C, ff, 200 uA total, so C_gf / g_mf stays at 2.2 ns there, under epsilon / 5
-xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, sized for injection on gf; sampled noise falls with it
+xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one finger group of the coarse, so the two interdigitate
+xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ 0.68 pF, so C_gf / g_mf is 2.2 ns at ff_hot, under epsilon / 5; sampled noise falls with it
 
 * Memory switches
 xsc gc p1c sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smallest allowed, least charge on gc

@@ -10,8 +10,8 @@ OUT = "build/gds/pacsi_core.gds"
 # name, kind, drain, gate, source, W, L, fingers (W and L in um)
 DEVICES = [
     # pacsi_bias
-    ("xmref", "nfet", "iref", "iref", "vss", 2, 2, 2),
-    ("xmpn", "nfet", "vbp", "iref", "vss", 2, 2, 2),
+    ("xmref", "nfet", "iref", "iref", "vss", 8, 8, 2),
+    ("xmpn", "nfet", "vbp", "iref", "vss", 8, 8, 2),
     ("xmpref", "pfet", "vbp", "vbp", "vdd", 10, 2, 2),
     ("xmnp", "pfet", "vbn", "vbp", "vdd", 10, 2, 2),
     ("xmnref", "nfet", "vbn", "vbn", "vss", 2, 2, 2),
@@ -56,31 +56,36 @@ DEVICES = [
 
 # MIMs: name, top plate, bottom plate, W, L
 CAPACITORS = [
-    ("xcjc", "vcb", "vss", 10, 10),
-    ("xcf", "gf", "vss", 17, 17),
+    ("xcjc", "vcb", "vss", 13, 13),
+    ("xcf", "gf", "vss", 18.4, 18.4),
     ("xccomp", "vcg", "vss", 5, 5),
 ]
 
-# Rows from the bottom, each a list of diffusion islands. An island names its devices in order,
+# The vbp filter, one bank above the rows on a shared vdd bottom plate
+BANK = [("xcbp1", 32), ("xcbp2", 32), ("xcbp3", 32)]
+BANK_TOP, BANK_BOTTOM, BANK_COLUMNS = "vbp", "vdd", 3
+
+# Rows from the bottom, each a device kind, its body net and a list of diffusion islands. An island names its devices in order,
 # all fingers of each or a share ("xmc1", 0.5) of them; "dummy" is one shorted finger on the body's supply.
 ROWS = [
-    ("nfet", [["xsc", "xsf"], ["xsin", "xsout"], ["xsdump"]]),
-    ("nfet", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn", "xmnref", "xmjfb"]]),
-    ("nfet_lvt", [
+    ("nfet", "vss", [["xsc", "xsf"], ["xsin", "xsout"], ["xsdump"]]),
+    ("nfet", "vss", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn"], ["xmnref", "xmjfb"]]),
+    ("nfet_lvt", "vss", [
         ["xmcas"],
         ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmc4", 0.5), "xmr",
          ("xmc4", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"],
         ["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"]]),
-    ("pfet", [["xmjc"], ["xmnp", "xmrp", "xmjl"], ["xmload"]]),
-    ("pfet", [["dummy", "xmj1", "xmj2", "xmj3", "xmj4", "xmj5", "xmpref",
+    ("pfet", "aj", [["xmjc"]]),
+    ("pfet", "vdd", [["xmnp", "xmrp", "xmjl"], ["xmload"]]),
+    ("pfet", "vdd", [["dummy", "xmj1", "xmj2", "xmj3", "xmj4", "xmj5", "xmpref",
                "xmj6", "xmj7", "xmj8", "xmj9", "xmj10", "dummy"]]),
 ]
 
 PORTS = "vdd vss iref in hold p1c p1 p2 p2b p2d vbn vbp vref".split()
 
 # Inner nets labelled with their schematic names, so that benches still find them under a layout fault
-INNER = {"sum": "sum", "drain": "drain", "gc": "xmemory/gc", "gf": "xmemory/gf", "dump": "xmemory/dump",
-         "aj": "xbias/aj", "ls": "xbias/ls", "vcb": "xbias/vcb", "vcg": "xboost/vcg"}
+INNER = {"sum": "sum", "drain": "drain", "gc": "gc", "gf": "gf", "dump": "xmemory/dump",
+         "aj": "aj", "ls": "xbias/ls", "vcb": "vcb", "vcg": "vcg"}
 
 # Kit layers, from sky130A.lyp
 NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
@@ -180,8 +185,7 @@ def fingers_of(island, body):
 
 # Every finger of every device placed once
 drawn = {}
-for kind, islands in ROWS:
-    body = "vdd" if kind == "pfet" else "vss"
+for kind, body, islands in ROWS:
     for island in islands:
         _, gates, _ = fingers_of(island, body)
         for name, _, _ in gates:
@@ -249,8 +253,7 @@ def stub(x, y_from, y_to):
 
 
 y = 0.0
-for kind, islands in ROWS:
-    body = "vdd" if kind == "pfet" else "vss"
+for kind, body, islands in ROWS:
     walked = [fingers_of(island, body) for island in islands]
 
     # Islands from the left, with the x of every gate and strip
@@ -268,7 +271,7 @@ for kind, islands in ROWS:
     tap_y = y
     tap_left = rows_x - 1.2
     box(TAP, tap_left, tap_y, row_end, tap_y + TAP_HEIGHT)
-    box(PSDM if body == "vss" else NSDM, tap_left - 0.125, tap_y - 0.125, row_end + 0.125, tap_y + TAP_HEIGHT + 0.125)
+    box(NSDM if kind == "pfet" else PSDM, tap_left - 0.125, tap_y - 0.125, row_end + 0.125, tap_y + TAP_HEIGHT + 0.125)
     for offset in cuts(row_end - tap_left, CUT, LICON_PITCH, 0.06):
         square(LICON, tap_left + offset + CUT / 2, tap_y + TAP_HEIGHT / 2, CUT)
     licons = cuts(row_end - tap_left, CUT, LICON_PITCH, 0.06)
@@ -307,7 +310,7 @@ for kind, islands in ROWS:
         box(NPC, gate_x[0] - CUT / 2 - 0.1, pad_y - 0.1, gate_x[-1] + CUT / 2 + 0.1, pad_y + CUT + 0.1)
 
     highest = diff_y + tallest
-    box(NSDM if body == "vss" else PSDM, rows_x - 0.125, diff_y - 0.125, row_end + 0.125, highest + 0.125)
+    box(PSDM if kind == "pfet" else NSDM, rows_x - 0.125, diff_y - 0.125, row_end + 0.125, highest + 0.125)
     if kind == "nfet_lvt":
         box(LVTN, rows_x - 0.2, diff_y - 0.2, row_end + 0.2, highest + 0.2)
     if kind == "pfet":
@@ -341,6 +344,34 @@ for name, top_net, bottom_net, w, l in CAPACITORS:
     reach[top_net].append(strip_y)
     mim_y += l + 0.28 + MIM_GAP
 
+# vbp bank above the rows and the stack: one met3 bottom plate bridged to the vdd riser, and a met4 strip
+# along each row of plates to the vbp riser. The bridge passes the vss riser's column above its top.
+size = BANK[0][1]
+assert all(side == size for _, side in BANK)
+pitch = size + 0.28 + MIM_GAP
+bank_rows = -(-len(BANK) // BANK_COLUMNS)
+bank_y = max(y, mim_y) + MIM_GAP
+vss_top = max([t[0] for t in tracks["vss"]] + reach["vss"]) + 0.3
+assert bank_y > vss_top + 1, "the bank's bridge would cross the vss riser"
+plate_right = mim_x + BANK_COLUMNS * pitch - MIM_GAP
+box(MET3, mim_x, bank_y, plate_right, bank_y + bank_rows * pitch - MIM_GAP)
+for k, _ in enumerate(BANK):
+    x1 = mim_x + 0.14 + (k % BANK_COLUMNS) * pitch
+    y1 = bank_y + 0.14 + (k // BANK_COLUMNS) * pitch
+    box(CAPM, x1, y1, x1 + size, y1 + size)
+    for ox in cuts(size, 0.2, 1.2, 0.14):
+        for oy in cuts(size, 0.2, 1.2, 0.14):
+            square(VIA3, x1 + ox + 0.1, y1 + oy + 0.1, 0.2)
+    box(MET4, x1, y1, x1 + size, y1 + size)
+for row in range(bank_rows):
+    strip_y = bank_y + 0.14 + row * pitch + size / 2
+    box(MET4, riser_x[BANK_TOP] - 0.25, strip_y - 0.25, plate_right - 0.14, strip_y + 0.25)
+    square(VIA3, riser_x[BANK_TOP], strip_y, 0.2)
+    reach[BANK_TOP].append(strip_y)
+bridge_y = bank_y + size / 2
+box(MET3, riser_x[BANK_BOTTOM], bridge_y - 0.5, mim_x, bridge_y + 0.5)
+reach[BANK_BOTTOM].append(bridge_y)
+
 # Tracks, risers, vias where they cross, and the port labels on the risers
 for net in RISERS:
     for ty, tx1, tx2 in tracks[net]:
@@ -356,4 +387,4 @@ for net in RISERS:
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
-print(f"{OUT}: {len(DEVICES)} devices, {len(CAPACITORS)} MIMs, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+print(f"{OUT}: {len(DEVICES)} devices, {len(CAPACITORS) + len(BANK)} MIMs, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")

@@ -86,7 +86,6 @@ def test_a_flat_core_gives_the_same_margins(tmp_path):
     assert list(printed) == list(figures)
     for name, value in figures.items():
         assert float(printed[name]) == pytest.approx(value, abs=0.2), name
-    assert "xboost_vcg" in (tmp_path / "stability" / "margins.csv").read_text()
 
 
 def test_a_core_with_only_some_blocks_fails_the_bench(tmp_path):

@@ -7,7 +7,7 @@ g1 d s g s {gm}
 cgate g s 10f
 .ends toyfet
 
-.subckt pacsi_bias vdd vss iref sum vbn vbp vref
+.subckt pacsi_bias vdd vss iref sum vbn vbp vref aj vcb
 rref iref vss 10k
 rbn vbn vss 1k
 rbp vbp vss 1k
@@ -21,7 +21,7 @@ r2 nx vss 1k
 c2 nx vss 0.1p
 .ends pacsi_bias
 
-.subckt pacsi_memory vss in sum drain hold p1c p1 p2 p2b p2d
+.subckt pacsi_memory vss in sum drain hold p1c p1 p2 p2b p2d gc gf
 rin in sum 10
 rsum sum vss 1k
 rgc gc sum 1k
@@ -32,7 +32,7 @@ rdrain drain vss 1k
 rhold hold vss 1k
 .ends pacsi_memory
 
-.subckt pacsi_boost vdd vss sum drain vbp
+.subckt pacsi_boost vdd vss sum drain vbp vcg
 xmamp vcg nx vss vss toyfet gm=-1m
 r1 vcg vss 100k
 c1 vcg vss 1p
@@ -42,9 +42,9 @@ c2 nx vss 0.2p
 .ends pacsi_boost
 
 .subckt pacsi_core vdd vss iref in hold p1c p1 p2 p2b p2d vbn vbp vref
-xbias vdd vss iref sum vbn vbp vref pacsi_bias
-xmemory vss in sum drain hold p1c p1 p2 p2b p2d pacsi_memory
-xboost vdd vss sum drain vbp pacsi_boost
+xbias vdd vss iref sum vbn vbp vref aj vcb pacsi_bias
+xmemory vss in sum drain hold p1c p1 p2 p2b p2d gc gf pacsi_memory
+xboost vdd vss sum drain vbp vcg pacsi_boost
 .ends pacsi_core
 
 .subckt pacsi_outmirror vdd vss hold out p2b vbn vbp vref

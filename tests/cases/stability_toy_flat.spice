@@ -12,24 +12,24 @@ r0 iref vss 10k
 r1 vbn vss 1k
 r2 vbp vss 1k
 r3 vref vss 1k
-b0 xbias_vcb vss i=-1m*v(xbias_nx)*v(sum)/0.1
-r4 xbias_vcb vss 100k
-c0 xbias_vcb vss 1p
-x0 xbias_nx xbias_vcb vss vss toyfet gm=1m
+b0 vcb vss i=-1m*v(xbias_nx)*v(sum)/0.1
+r4 vcb vss 100k
+c0 vcb vss 1p
+x0 xbias_nx vcb vss vss toyfet gm=1m
 r5 xbias_nx vss 1k
 c1 xbias_nx vss 0.1p
 r6 in sum 10
 r7 sum vss 1k
-r8 xmemory_gc sum 1k
-r9 xmemory_gf sum 1k
-r10 xmemory_gc vss 1k
-r11 xmemory_gf vss 1k
+r8 gc sum 1k
+r9 gf sum 1k
+r10 gc vss 1k
+r11 gf vss 1k
 r12 drain vss 1k
 r13 hold vss 1k
-x1 xboost_vcg xboost_nx vss vss toyfet gm=-1m
-r14 xboost_vcg vss 100k
-c2 xboost_vcg vss 1p
-x2 xboost_nx xboost_vcg vss vss toyfet gm=1m
+x1 vcg xboost_nx vss vss toyfet gm=-1m
+r14 vcg vss 100k
+c2 vcg vss 1p
+x2 xboost_nx vcg vss vss toyfet gm=1m
 r15 xboost_nx vss 1k
 c3 xboost_nx vss 0.2p
 .ends pacsi_core
