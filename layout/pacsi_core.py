@@ -71,10 +71,10 @@ ROWS = [
     ("nfet", "vss", [["xsc", "xsf"], ["xsin", "xsout"], ["xsdump"]]),
     ("nfet", "vss", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn"], ["xmnref", "xmjfb"]]),
     ("nfet_lvt", "vss", [
-        ["xmcas"],
         ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmc4", 0.5), "xmr",
          ("xmc4", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"],
-        ["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"]]),
+        ["xmcas"]]),
+    ("nfet_lvt", "vss", [["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"]]),
     ("pfet", "aj", [["xmjc"]]),
     ("pfet", "vdd", [["xmnp", "xmrp", "xmjl"], ["xmload"]]),
     ("pfet", "vdd", [["dummy", "xmj1", "xmj2", "xmj3", "xmj4", "xmj5", "xmpref",
@@ -209,25 +209,32 @@ rows_x = riser_x["vss"] + RISER_PITCH + 1.5
 tracks = {net: [] for net in RISERS}   # (y, x from, x to) of each net's met2 tracks
 
 
-def channel(base, stubs):
+def channel(base, stubs, held_at_top):
     """Tracks for stubs [(x, net)] from base upward; returns the y of each net's first track and the channel's top.
-    A held gate's track gets a vss track on either side, so that no moving net couples into it along the row."""
-    laid = []
+    The held gates' tracks lie next to the devices, between vss tracks, so that no other net's stub crosses them
+    and their own stubs cross nothing. That is the top of a strip channel and the bottom of a gate channel."""
+    nets = []
     for _, net in stubs:
-        if net in laid:
-            continue
-        if net in HELD and laid and laid[-1] != SHIELD:
-            laid.append(SHIELD)
-        laid.append(net)
-        if net in HELD:
-            laid.append(SHIELD)
+        if net not in nets:
+            nets.append(net)
+    held = [net for net in nets if net in HELD]
+    others = [net for net in nets if net not in HELD and not (held and net == SHIELD and nets.index(net) > 0)]
+    guarded = []
+    for net in held:
+        guarded += [SHIELD, net] if held_at_top else [net, SHIELD]
+    laid = others + guarded if held_at_top else guarded + others
     ys = {}
     for k, net in enumerate(laid):
         ys.setdefault(net, base + TRACK / 2 + k * TRACK_PITCH)
     right = max(x for x, _ in stubs) + 0.3
+    # Shields start at the first held riser, so that they also guard the held tracks across the riser field
+    shield_from = min([riser_x[net] for net in held] + [riser_x[SHIELD]]) - 0.3
     for k, net in enumerate(laid):
-        end = right if net == SHIELD else max(x for x, n in stubs if n == net) + 0.3
-        tracks[net].append((base + TRACK / 2 + k * TRACK_PITCH, riser_x[net] - 0.3, end))
+        if net == SHIELD:
+            start, end = shield_from, right
+        else:
+            start, end = riser_x[net] - 0.3, max(x for x, n in stubs if n == net) + 0.3
+        tracks[net].append((base + TRACK / 2 + k * TRACK_PITCH, start, end))
     return ys, base + len(laid) * TRACK_PITCH - (TRACK_PITCH - TRACK)
 
 
@@ -283,7 +290,7 @@ for kind, body, islands in ROWS:
     strip_stubs = [(tap_stub_x, body)]
     for width, gates, strips, strip_x, gate_x, _, _ in placed:
         strip_stubs += list(zip(strip_x, strips))
-    ys, channel_top = channel(tap_y + TAP_HEIGHT + 0.6, strip_stubs)
+    ys, channel_top = channel(tap_y + TAP_HEIGHT + 0.6, strip_stubs, True)
     stub(tap_stub_x, tap_y + TAP_HEIGHT / 2 - CUT / 2 - 0.06, ys[body] + 0.16)
     via1(tap_stub_x, ys[body])
 
@@ -317,7 +324,7 @@ for kind, body, islands in ROWS:
         box(NWELL, tap_left - 0.3, tap_y - 0.3, row_end + 0.3, highest + 0.3)
 
     # Gate channel over the islands
-    gys, channel_top = channel(highest + PAD_GAP + CUT + 0.6, [(gx, net) for gx, net, _ in gate_stubs])
+    gys, channel_top = channel(highest + PAD_GAP + CUT + 0.6, [(gx, net) for gx, net, _ in gate_stubs], False)
     for gx, net, low in gate_stubs:
         stub(gx, low, gys[net] + 0.16)
         via1(gx, gys[net])
