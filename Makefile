@@ -15,26 +15,26 @@ $(PYTHON):
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Whole cell at typical, full-range sine, held samples printed and plotted
-sim: $(PYTHON)
+sim: $(PYTHON) gds
 	signoff sim signoff/pacsi.toml function --corner tt --out $(SIM)
 	$(PYTHON) -m figures.plot_function $(SIM)/spec/function/tt/function.dat doc/function_tt.png
 
 # Every bench at every corner, one bench at a time, and the operating-point table
-corners: $(PYTHON)
+corners: $(PYTHON) gds
 	status=0; for bench in op clkgen function settling thd injection noise stability; do \
 	  signoff sim signoff/pacsi.toml $$bench || status=1; \
 	done; \
 	$(PYTHON) -m figures.op_table build/signoff/pacsi.sim.op/spec/op "make corners at commit $$(git rev-parse --short HEAD)" doc/operating_points.rst; \
 	exit $$status
 
-mismatch: $(PYTHON)
+mismatch: $(PYTHON) gds
 	signoff sim signoff/pacsi.toml offset --corner tt --samples 30
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, then the list of what is still open
-signoff: $(PYTHON)
+signoff: $(PYTHON) gds
 	status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -73,3 +73,15 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - The hold amplifier's PMOS load left saturation at ss_cold and 150 uA, so ``hold`` sat 13 to 18 mV under ``vref`` and the hold loop's gain fell to 15.6 dB
      - The load pair was 2/1, so its overdrive took most of the 0.175 V left above ``vcin``.
      - The load pair is 8/1, which brings the hold loop's gain to 26.7 dB and ``hold`` within 9 mV of ``vref`` at ss_cold.
+   * - The held samples at start-up missed by 7 uA at tt with 12 pF on ``vbp``
+     - The filter capacitor sits from ``vbp`` to ``vdd``, so at power-up ``vbp`` follows the supply and only the 10 uA of the vbp master pulls it down, which took past the first held sample of the function bench.
+     - 6 pF on ``vbp``. The start-up samples then meet the row at every corner, at the cost of 7 nA more sampled noise.
+   * - The coarse and fine memories could not interdigitate
+     - The fine memory was 7.5/1, whose fingers cannot match the coarse memory's 2.25 um fingers, and the ``vref`` replica's ratio of one tenth of 45 no longer held.
+     - The fine memory is 9/1 again, and its capacitor is 0.68 pF so that C_gf / g_mf stays at 2.2 ns.
+   * - Benches could not probe the core's inner nets once it was extracted
+     - The extracted core is flat, so a net such as ``xboost.vcg`` became ``xboost_vcg`` and the schematic path was gone.
+     - The nets that benches probe (``gc``, ``gf``, ``vcg``, ``aj``, ``vcb``) are ports of their blocks and nets of pacsi_core, labelled by those names in the layout, so one path serves both.
+   * - Settling on the extracted core was 201 nA at tt against 16 nA on the schematic
+     - The dump diodes shared the memory's row, and 0.57 fF from ``dump`` into ``gc`` carried every step of ``in`` during the read into the held coarse gate. ``dump`` also floats on phase 1 and sinks by an amount that depends on the period.
+     - The dump diodes have a row of their own beside the memory's, the held gates' tracks lie next to their devices between vss tracks, and the vss tracks run across the riser field. The coupling fell under 0.08 fF and settling at tt to 16 nA.

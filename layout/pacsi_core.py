@@ -58,7 +58,7 @@ DEVICES = [
 CAPACITORS = [
     ("xcjc", "vcb", "vss", 13, 13),
     ("xcf", "gf", "vss", 18.4, 18.4),
-    ("xccomp", "vcg", "vss", 5, 5),
+    ("xccomp", "vcg", "vss", 3, 3),
 ]
 
 # The vbp filter, one bank above the rows on a shared vdd bottom plate
@@ -68,12 +68,12 @@ BANK_TOP, BANK_BOTTOM, BANK_COLUMNS = "vbp", "vdd", 3
 # Rows from the bottom, each a device kind, its body net and a list of diffusion islands. An island names its devices in order,
 # all fingers of each or a share ("xmc1", 0.5) of them; "dummy" is one shorted finger on the body's supply.
 ROWS = [
-    ("nfet", "vss", [["xsc", "xsf"], ["xsin", "xsout"], ["xsdump"]]),
+    ("nfet", "vss", [["xsin", "xsout"], ["xsdump"], ["xsc", "xsf"]]),
     ("nfet", "vss", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn"], ["xmnref", "xmjfb"]]),
     ("nfet_lvt", "vss", [
+        ["xmcas"],
         ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmc4", 0.5), "xmr",
-         ("xmc4", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"],
-        ["xmcas"]]),
+         ("xmc4", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"]]),
     ("nfet_lvt", "vss", [["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"]]),
     ("pfet", "aj", [["xmjc"]]),
     ("pfet", "vdd", [["xmnp", "xmrp", "xmjl"], ["xmload"]]),
@@ -93,7 +93,7 @@ NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
 POLY, LICON, LI, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
 MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
-MET3_LABEL = (70, 5)
+MET3_LABEL, MET4_LABEL = (70, 5), (71, 5)
 
 # Rules used below, in um
 SD = 0.34          # source or drain strip between gates
@@ -109,6 +109,10 @@ PAD_GAP = 0.25     # gate licon above the diffusion: 0.19 by the rules, more so 
 ISLAND_GAP = 1.0
 TAP_HEIGHT = 0.41
 MIM_GAP = 2.0
+LANDING = 0.5      # met3 under a held riser's via3, at the minimum area
+SHEET_GAP = 0.4    # the vss sheet is wide metal
+LIGHT = ("xsc", "xsf")   # switches contacted at one end
+CONTACT_END = 0.7
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -197,32 +201,45 @@ for name, device in devices.items():
 
 # Riser columns left of the rows. vss comes last, so that met3 bridges reach the MIMs' bottom plates over the rows,
 # and the held gates gc and gf stand between quiet bias nets.
-RISERS = "aj drain dump hold in iref ls p1 p1c p2 p2b p2d sum vcb vcg vbn gc vref gf vbp vdd vss".split()
+RISERS = "aj drain dump hold in iref ls p1 p1c p2 p2b p2d sum vbn gc gf vcb vcg vref vbp vdd vss".split()
 HELD, SHIELD = ("gc", "gf"), "vss"
 used = {net for d in devices.values() for net in (d["d"], d["g"], d["s"])} | set(PORTS)
 assert used == set(RISERS) and RISERS[-1] == "vss", f"the risers are to be {sorted(used)}, with vss last"
 assert {c[1] for c in CAPACITORS} | {c[2] for c in CAPACITORS} <= used
 assert {c[2] for c in CAPACITORS} == {"vss"}, "every bottom plate is bridged to the vss riser"
-riser_x = {net: RISER / 2 + k * RISER_PITCH for k, net in enumerate(RISERS)}
+# The held gates rise on met4 over a vss sheet on met3, so that the tracks of the moving nets pass under the
+# sheet and not under them. Their columns get twice the pitch, to leave the sheet room around their landings.
+# Every net whose MIM strip runs on met4 rises right of them.
+riser_x, x = {}, RISER / 2
+for net in RISERS:
+    wide = net in HELD or RISERS[RISERS.index(net) - 1] in HELD
+    x += 2 * RISER_PITCH if wide and net != RISERS[0] else 0
+    riser_x[net] = x
+    x += RISER_PITCH
+assert all(RISERS.index(net) > RISERS.index(held) for held in HELD for net in {c[1] for c in CAPACITORS} - set(HELD))
 rows_x = riser_x["vss"] + RISER_PITCH + 1.5
 
 tracks = {net: [] for net in RISERS}   # (y, x from, x to) of each net's met2 tracks
 
 
-def channel(base, stubs, held_at_top):
+def channel(base, stubs):
     """Tracks for stubs [(x, net)] from base upward; returns the y of each net's first track and the channel's top.
-    The held gates' tracks lie next to the devices, between vss tracks, so that no other net's stub crosses them
-    and their own stubs cross nothing. That is the top of a strip channel and the bottom of a gate channel."""
+    The held gates' tracks come first, each followed by a vss track, and the other nets follow from the one that
+    reaches least far. Where a held gate's switch is the row's last island, only its own sum stub then runs beside
+    the held stubs, and no other stub crosses the held tracks."""
     nets = []
     for _, net in stubs:
         if net not in nets:
             nets.append(net)
     held = [net for net in nets if net in HELD]
-    others = [net for net in nets if net not in HELD and not (held and net == SHIELD and nets.index(net) > 0)]
+    reach_x = {net: max(x for x, n in stubs if n == net) for net in nets}
+    others = sorted((net for net in nets if net not in HELD and not (held and net == SHIELD)), key=lambda net: reach_x[net])
+    if not held:
+        others = [nets[0]] + [net for net in others if net != nets[0]]
     guarded = []
     for net in held:
-        guarded += [SHIELD, net] if held_at_top else [net, SHIELD]
-    laid = others + guarded if held_at_top else guarded + others
+        guarded += [net, SHIELD]
+    laid = guarded + others
     ys = {}
     for k, net in enumerate(laid):
         ys.setdefault(net, base + TRACK / 2 + k * TRACK_PITCH)
@@ -290,7 +307,7 @@ for kind, body, islands in ROWS:
     strip_stubs = [(tap_stub_x, body)]
     for width, gates, strips, strip_x, gate_x, _, _ in placed:
         strip_stubs += list(zip(strip_x, strips))
-    ys, channel_top = channel(tap_y + TAP_HEIGHT + 0.6, strip_stubs, True)
+    ys, channel_top = channel(tap_y + TAP_HEIGHT + 0.6, strip_stubs)
     stub(tap_stub_x, tap_y + TAP_HEIGHT / 2 - CUT / 2 - 0.06, ys[body] + 0.16)
     via1(tap_stub_x, ys[body])
 
@@ -301,8 +318,11 @@ for kind, body, islands in ROWS:
     for width, gates, strips, strip_x, gate_x, left, right in placed:
         top_y = diff_y + width
         box(DIFF, left, diff_y, right, top_y)
+        # The held gates' switches carry only the charge of their gates, so their strips are contacted at the
+        # bottom end alone, which keeps the met1 of gc and gf from running beside that of sum
+        light = all(name in LIGHT for name, _, _ in gates)
         for sx, net in zip(strip_x, strips):
-            low, high = contact_column(sx, diff_y, top_y)
+            low, high = contact_column(sx, diff_y, diff_y + CONTACT_END if light else top_y)
             stub(sx, ys[net] - 0.16, high)
             via1(sx, ys[net])
         pad_y = top_y + PAD_GAP
@@ -324,7 +344,7 @@ for kind, body, islands in ROWS:
         box(NWELL, tap_left - 0.3, tap_y - 0.3, row_end + 0.3, highest + 0.3)
 
     # Gate channel over the islands
-    gys, channel_top = channel(highest + PAD_GAP + CUT + 0.6, [(gx, net) for gx, net, _ in gate_stubs], False)
+    gys, channel_top = channel(highest + PAD_GAP + CUT + 0.6, [(gx, net) for gx, net, _ in gate_stubs])
     for gx, net, low in gate_stubs:
         stub(gx, low, gys[net] + 0.16)
         via1(gx, gys[net])
@@ -347,7 +367,8 @@ for name, top_net, bottom_net, w, l in CAPACITORS:
     box(MET4, x1, y1, x1 + w, y1 + l)
     strip_y = y1 + l / 2 + 1.0
     box(MET4, riser_x[top_net] - 0.25, strip_y - 0.25, x1 + 0.5, strip_y + 0.25)
-    square(VIA3, riser_x[top_net], strip_y, 0.2)
+    if top_net not in HELD:
+        square(VIA3, riser_x[top_net], strip_y, 0.2)
     reach[top_net].append(strip_y)
     mim_y += l + 0.28 + MIM_GAP
 
@@ -380,17 +401,42 @@ box(MET3, riser_x[BANK_BOTTOM], bridge_y - 0.5, mim_x, bridge_y + 0.5)
 reach[BANK_BOTTOM].append(bridge_y)
 
 # Tracks, risers, vias where they cross, and the port labels on the risers
+sheet_low, sheet_high, landings = [], [], db.Region()
 for net in RISERS:
+    held = net in HELD
+    rx = riser_x[net]
     for ty, tx1, tx2 in tracks[net]:
         box(MET2, tx1, ty - TRACK / 2, tx2, ty + TRACK / 2)
-        square(VIA2, riser_x[net], ty, 0.2)
+        square(VIA2, rx, ty, 0.2)
+        if held:
+            square(MET3, rx, ty, LANDING)
+            square(VIA3, rx, ty, 0.2)
+            clear = LANDING / 2 + SHEET_GAP
+            landings.insert(db.Box(nm(rx - clear), nm(ty - clear), nm(rx + clear), nm(ty + clear)))
     # A port that no device reaches still gets its labelled piece, so that the ports stay the schematic's
     spots = [t[0] for t in tracks[net]] + reach[net] or [0.3]
     low, high = min(spots) - 0.3, max(spots) + 0.3
-    rx = riser_x[net]
-    box(MET3, rx - RISER / 2, low, rx + RISER / 2, max(high, low + 0.8))
+    box(MET4 if held else MET3, rx - RISER / 2, low, rx + RISER / 2, max(high, low + 0.8))
+    if held:
+        sheet_low.append(low)
+        sheet_high.append(high)
     if net in PORTS or net in INNER:
-        top.shapes(layout.layer(*MET3_LABEL)).insert(db.Text(INNER.get(net, net), nm(rx), nm((low + high) / 2)))
+        label = MET4_LABEL if held else MET3_LABEL
+        top.shapes(layout.layer(*label)).insert(db.Text(INNER.get(net, net), nm(rx), nm((low + high) / 2)))
+
+# The vss sheet under the held risers, joined to the vss tracks that cross it
+columns = [riser_x[net] for net in HELD]
+sheet = db.Region(db.Box(nm(min(columns) - 1.0), nm(min(sheet_low) - 1.0), nm(max(columns) + 1.0), nm(max(sheet_high) + 1.0)))
+sheet -= landings
+top.shapes(layout.layer(*MET3)).insert(sheet)
+joined = 0
+for ty, tx1, tx2 in tracks[SHIELD]:
+    for cx in (sum(columns) / len(columns), max(columns) + 0.7):
+        spot = db.Region(db.Box(nm(cx - 0.2), nm(ty - 0.2), nm(cx + 0.2), nm(ty + 0.2)))
+        if tx1 < cx - 0.2 and cx + 0.2 < tx2 and (spot - sheet).is_empty():
+            square(VIA2, cx, ty, 0.2)
+            joined += 1
+assert joined, "no vss track reaches the sheet"
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
