@@ -2,26 +2,27 @@
 .subckt pacsi_memory vss in sum drain hold p1c p1 p2 p2b p2d gc gf
 
 * Coarse memory, four fifths of the W/L
-xmc1 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ W/L 36, 45 with the fine, so sum stays 0.1 V above drain and under 0.75 V at ss_cold
-xmc2 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmc3 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmc4 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* Fingers are 4.5 um wide, as drawn. Fingers of 2.25 um need more Vgs at ss_cold, which took THD there to -54 dBc.
+xmc1 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2 $ W/L 36, 45 with the fine, so sum stays 0.1 V above drain and under 0.75 V at ss_cold
+xmc2 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2
+xmc3 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2
+xmc4 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2
 
 * Fine memory, one fifth, so its loop settles the coarse error within epsilon
-xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one finger group of the coarse, so the two interdigitate
+xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2 $ one finger group of the coarse, so the two interdigitate
 xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ 0.68 pF, so C_gf / g_mf is 2.2 ns at ff_hot, under epsilon / 5; sampled noise falls with it
 
 * Memory switches
 xsc gc p1c sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smallest allowed, least charge on gc
 xsf gf p1 sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 kOhm at ss_cold, so the fine loop keeps its margin
 
-* Input, dump and output switches
-xsin in p2b sum vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, since at ss_cold its drop moved in by 0.3 V and the sense mirror lost 3 uA nonlinearly
-xsdump in p2d dump vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches S_in, so in stays put between phases
-xmdump dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 40 holds in near the sampling level
-xmdump2 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdump3 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdump4 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdump5 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsout sum p2 hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ under 25 mV at 150 uA at ss_cold, so sum stays near vref and the cascode keeps its Vds
+* Input, dump and output switches, in fingers of 8 um as drawn, since 4 um fingers cost 6 dB of THD at ss_cold
+xsin in p2b sum vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ wide, since at ss_cold its drop moved in by 0.3 V and the sense mirror lost 3 uA nonlinearly
+xsdump in p2d dump vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ matches S_in, so in stays put between phases
+xmdump dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ W/L 40 holds in near the sampling level
+xmdump2 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmdump3 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmdump4 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmdump5 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xsout sum p2 hold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ under 25 mV at 150 uA at ss_cold, so sum stays near vref and the cascode keeps its Vds
 .ends pacsi_memory
