@@ -13,7 +13,7 @@ xcbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * vbn master, regenerated from vbp so the reference pin stays a plain diode
 xmnp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ copies 10 uA
-xmnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 10 uA diode
+xmnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, one finger like each of its copies
 
 * J, ten copies of the vbp master
 xmj1 aj vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ one tenth of J each

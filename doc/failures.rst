@@ -75,7 +75,7 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The load pair is 8/1, which brings the hold loop's gain to 26.7 dB and ``hold`` within 9 mV of ``vref`` at ss_cold.
    * - The held samples at start-up missed by 7 uA at tt with 12 pF on ``vbp``
      - The filter capacitor sits from ``vbp`` to ``vdd``, so at power-up ``vbp`` follows the supply and only the 10 uA of the vbp master pulls it down, which took past the first held sample of the function bench.
-     - 6 pF on ``vbp``. The start-up samples then meet the row at every corner, at the cost of 7 nA more sampled noise.
+     - 6 pF on ``vbp``. In hand runs on the schematic the start-up samples then met the row at all four corners, and the sampled part of the noise at tt and 125 C rose from 78.6 to 85.7 nA.
    * - The coarse and fine memories could not interdigitate
      - The fine memory was 7.5/1, whose fingers cannot match the coarse memory's 2.25 um fingers, and the ``vref`` replica's ratio of one tenth of 45 no longer held.
      - The fine memory is 9/1 again, and its capacitor is 0.68 pF so that C_gf / g_mf stays at 2.2 ns.
@@ -84,4 +84,19 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The nets that benches probe (``gc``, ``gf``, ``vcg``, ``aj``, ``vcb``) are ports of their blocks and nets of pacsi_core, labelled by those names in the layout, so one path serves both.
    * - Settling on the extracted core was 201 nA at tt against 16 nA on the schematic
      - The dump diodes shared the memory's row, and 0.57 fF from ``dump`` into ``gc`` carried every step of ``in`` during the read into the held coarse gate. ``dump`` also floats on phase 1 and sinks by an amount that depends on the period.
-     - The dump diodes have a row of their own beside the memory's, the held gates' tracks lie next to their devices between vss tracks, and the vss tracks run across the riser field. The coupling fell under 0.08 fF and settling at tt to 16 nA.
+     - The dump diodes have a row of their own beside the memory's, and vss tracks guard the held gates' tracks across the riser field too. The coupling fell to 0.1 fF.
+   * - The injection ratio on the extracted core fell to 3.0 at ss_hot, with the two-step spread at 840 nA against 340 nA on the schematic
+     - ``sum`` moves from the sampling level to ``vref`` on the read by an amount that depends on the input, and 1.2 fF from ``sum`` into ``gc`` carried that step into the held coarse gate. Most of it was the met1 of ``sum`` beside that of ``gc`` down through the switch row's channel.
+     - Sc and Sf are the last island of their row, their strips are contacted at one end, and the held gates' tracks lie first in each channel, so that only the short stub of ``sum`` passes them. The coupling is 0.3 fF and the ratio is 5.9 at ss_cold and 6.6 at ss_hot on the extracted core.
+   * - Tracks of moving nets crossed the held gates' risers
+     - Every track starts at its net's riser and runs right, so each one left of ``gc`` and ``gf`` passed under them on met2.
+     - ``gc`` and ``gf`` rise on met4 over a vss sheet on met3, and the nets that run on met4 to their MIMs rise right of them.
+   * - A first vss sheet under the held risers floated
+     - The vias that were to join it to the vss tracks lay left of where those tracks start, and LVS passes a sheet with no device on it.
+     - The vias sit where the vss tracks cross the sheet, and the script stops if none lands.
+   * - Settling at ss_hot on the extracted core was 207 nA
+     - The drawn ``vcg`` wiring adds about 50 fF to the boost amplifier's 50 fF, which halved the boost loop's bandwidth, and ``sum`` and ``drain`` settled late.
+     - The boost's own capacitor is 20 fF. Settling at ss_hot is 158 nA and the gain-boost phase margin on the extracted core is still over 70 degrees.
+   * - THD at ss_cold on the extracted core was -55 dBc against -67 dBc on the schematic
+     - The schematic drew each wide device as one, while the layout splits it into fingers, and 2.25 um fingers of nfet_01v8_lvt and 4 um switch fingers need more Vgs and drop at ss_cold. A run of the extracted netlist with no wiring capacitance at all gave the same -54 dBc.
+     - The schematic now gives each device the fingers that are drawn, with w and m. The memory is drawn in 4.5 um fingers and the switches in 8 um fingers, which brings THD at ss_cold back to -67 dBc on the extracted core.

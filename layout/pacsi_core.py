@@ -14,7 +14,7 @@ DEVICES = [
     ("xmpn", "nfet", "vbp", "iref", "vss", 8, 8, 2),
     ("xmpref", "pfet", "vbp", "vbp", "vdd", 10, 2, 2),
     ("xmnp", "pfet", "vbn", "vbp", "vdd", 10, 2, 2),
-    ("xmnref", "nfet", "vbn", "vbn", "vss", 2, 2, 2),
+    ("xmnref", "nfet", "vbn", "vbn", "vss", 2, 2, 1),
     ("xmj1", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
     ("xmj2", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
     ("xmj3", "pfet", "aj", "vbp", "vdd", 10, 2, 2),
@@ -69,7 +69,7 @@ BANK_TOP, BANK_BOTTOM, BANK_COLUMNS = "vbp", "vdd", 3
 # all fingers of each or a share ("xmc1", 0.5) of them; "dummy" is one shorted finger on the body's supply.
 ROWS = [
     ("nfet", "vss", [["xsin", "xsout"], ["xsdump"], ["xsc", "xsf"]]),
-    ("nfet", "vss", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn"], ["xmnref", "xmjfb"]]),
+    ("nfet", "vss", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn"], ["xmnref"], ["xmjfb"]]),
     ("nfet_lvt", "vss", [
         ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmc4", 0.5),
          ("xmc4", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"],
