@@ -133,5 +133,50 @@ This change then had a review of its own, by a reviewer who had no part in the d
    * - 18
      - At ss_cold and 150 uA the hold amplifier's load leaves saturation (vdd - vcin is 0.175 V), so ``hold`` sits 13 to 18 mV under ``vref``.
      - minor
-     - None yet. ``sum`` still moves under 0.1 V between phases.
+     - The load pair is 8/1 (entry 23).
      - op bench, headroom rows
+
+Corners, the core's noise share and the drawn core
+--------------------------------------------------
+
+The first cut met every binding row at the four corners except noise. Before the core was drawn we looked again at the generator over the specification's ranges, the core's share of the noise, the margins, the crossings that the corners leave out, the amplifiers near the edge of saturation and the README's first command. The figures below come from the CI run of commit cd468d1 on a clean clone, with the core drawn and extracted, unless an entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Epsilon ran from 8.2 ns at ff, 1.89 V and -40 C to 23.7 ns at ss_hot, and at 20 MS/s there was no phase 1 at ss_hot, because a starved nfet set the ramp currents.
+     - serious
+     - The ramps take their current from copies of the vbn master, so from the 10 uA reference, through a low-pass filter. Epsilon is 11.9 to 16.8 ns over the corners and 12.6 ns at fast and cold, and every phase exists at 20 MS/s.
+     - generator rows, generator_epsilon_fast_cold and the generator rows at 20 MS/s
+   * - 20
+     - The sampled part of the noise was 115 to 126 nA at 125 C, against a share of 55 nA.
+     - serious
+     - The reference devices are 8/8 for their flicker noise, 6 pF holds ``vbp``, J's cascode has its own well, and the fine memory keeps C_gf / g_mf at 2.2 ns. The sampled part is now 78 to 87 nA. Most of it is the memory's own channel noise, which only a lower g_m/I of the memory would reduce, and the headroom at ss_cold leaves no room for that (``sum`` at 0.715 V against 0.75 V).
+     - noise row (pending), attempt 4 in the noise record under ``runs/``
+   * - 21
+     - The resizing and the drawn core could have eaten the margins of the binding rows.
+     - serious
+     - Settling is 149 nA (158 nA before), THD -63.2 dBc (-62.5 dBc before) and the injection ratio 5.81 at ss_cold and 6.37 at ss_hot (5.44 at ss_hot before). Offset is -3.46 uA (-3.33 uA before) and power 1.045 mW (1.04 mW before), so these two did not keep their margins exactly. The offset figure is a three-sigma estimate from 30 samples, whose sigma alone is uncertain by about 13 %.
+     - every binding row at every corner, on the extracted core
+   * - 22
+     - Passives against transistors and the whole cell at fast and cold had not been run.
+     - minor
+     - Run once outside CI, with every row met (``doc/crossings.rst``). The injection ratio at ss, -40 C and low passives is 5.26.
+     - ``runs/crossings.toml``
+   * - 23
+     - The hold amplifier's load left saturation at ss_cold (entry 18), and J's cascode amplifier output ``vcb`` sat at 0.106 V at ff_hot.
+     - minor
+     - The hold amplifier's load pair is 8/1, which gave a hold-loop gain of 26.7 dB and ``hold`` within 9 mV of ``vref`` at ss_cold in hand runs of the stability and op benches at commit 7e43ca4. J's cascode sits in its own well on ``aj``, with no body effect, and ``vcb`` is 0.265 V at ff_hot.
+     - op bench, pm_mirror and pm_bias
+   * - 24
+     - ``make sim`` failed on a fresh clone and plotted an older run in a used one.
+     - minor
+     - ``make sim`` names its run folder and plots from it, and CI runs it before ``make test``.
+     - ``.ci/run``

@@ -100,3 +100,6 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - THD at ss_cold on the extracted core was -55 dBc against -67 dBc on the schematic
      - The schematic drew each wide device as one, while the layout splits it into fingers, and 2.25 um fingers of nfet_01v8_lvt and 4 um switch fingers need more Vgs and drop at ss_cold. A run of the extracted netlist with no wiring capacitance at all gave the same -54 dBc.
      - The schematic now gives each device the fingers that are drawn, with w and m. The memory is drawn in 4.5 um fingers and the switches in 8 um fingers, which brings THD at ss_cold back to -67 dBc on the extracted core.
+   * - Power rose from 1.04 to 1.07 mW once the schematic took the drawn fingers
+     - The vbn master was drawn as two 1 um fingers, while each of its copies in the keep-alive and the generator is one 2 um finger, so the copies ran above 10 uA.
+     - The vbn master is one 2 um finger too, which gives 1.04 mW again.

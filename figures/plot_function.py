@@ -30,7 +30,7 @@ def main(data, picture, vdd=1.8):
     bottom.set_ylabel("held - input (uA)")
     bottom.set_xlabel("time (us)")
     bottom.set_xlim(instants[0] * 1e6 - 0.1, instants[-1] * 1e6 + 0.1)
-    top.set_title("pacsi, full-range sine at tt (schematic)", fontsize=9)
+    top.set_title("pacsi, full-range sine at tt (extracted core)", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
 

@@ -17,26 +17,36 @@ pacsi is a current-mode track-and-hold for the inductor-current sense path of a 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pacsi.toml` in the CI run of commit 905dde2 on a clean clone, on the schematic (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given.
+Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit cd468d1 on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Held minus input, full-range sine, typical | 2 uA | 1.26 uA | tt | met |
-| Held minus input, full-range sine | 2 uA | 1.35 uA | ff_hot | met |
-| Power, full-range input | 1.3 mW | 1.04 mW | tt | met |
-| Settling after a full-span step at 10 MS/s | 200 nA | 158 nA | ss_cold | met |
-| THD, +/-25 uA at 1.094 MHz | -50 dBc | -62.5 dBc | ss_hot | met |
-| Injection ratio, one-step over two-step | 5 | 5.44 | ss_hot | met |
-| Sampled output noise at 125 C, an estimate | 100 nA | 301 nA | ff_hot | missed, pending |
-| Phase margin, gain boost | 60 deg | 72.7 deg | ff_hot | met |
-| Phase margin, bias regulated cascode | 45 deg | 76.8 deg | ss_cold | met |
-| Phase margin, output mirror loops | 45 deg | 55.4 deg | ff_hot | met |
-| Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | -3.33 uA | tt | met |
-| Model THD against the transistors | 3 dB | none | | pending, no model yet |
-| Settling at 20 MS/s (stretch) | 200 nA | 901 nA | tt | missed, stretch |
-| THD at typical (stretch) | -58 dBc | -64.9 dBc | tt | met on the schematic, stretch |
+| Row | Limit | Worst figure | Where | From | Status |
+|---|---|---|---|---|---|
+| Held minus input, full-range sine, typical | 2 uA | 0.95 uA | tt | extracted core | met |
+| Held minus input, full-range sine | 2 uA | 1.19 uA | ss_cold | extracted core | met |
+| Power, full-range input | 1.3 mW | 1.045 mW | tt | extracted core | met |
+| Settling after a full-span step at 10 MS/s | 200 nA | 149 nA | ss_hot | extracted core | met |
+| THD, +/-25 uA at 1.094 MHz | -50 dBc | -63.2 dBc | ss_hot | extracted core | met |
+| Injection ratio, one-step over two-step | 5 | 5.81 | ss_cold | extracted core | met |
+| Sampled output noise at 125 C, an estimate | 100 nA | 273 nA | ff_hot | extracted core | missed, pending |
+| Phase margin, gain boost | 60 deg | 72.8 deg | ff_hot | extracted core | met |
+| Phase margin, gain boost, core alone | 60 deg | 72.8 deg | ff_hot | extracted core | met |
+| Phase margin, bias regulated cascode | 45 deg | 77.8 deg | ss_cold | extracted core | met |
+| Phase margin, output mirror loops | 45 deg | 55.4 deg | ff_hot | extracted core | met |
+| Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | -3.46 uA | tt | extracted core | met |
+| Epsilon, and at fast and cold and at 20 MS/s | 10 to 25 ns | 11.9 to 16.8 ns | ff_hot, ss_cold | generator schematic | met |
+| Headroom of `sum` at 150 uA | 0.75 V | 0.715 V | ss_cold | extracted core | met, within 10 % |
+| Cascode Vds at 50 uA | 0.1 V | 0.115 V | ss_cold | extracted core | met |
+| Model THD against the transistors | 3 dB | none | | | pending, no model yet |
+| Settling at 20 MS/s (stretch) | 200 nA | 608 nA | tt | extracted core | missed, stretch |
+| THD at typical (stretch) | -58 dBc | -63.9 dBc | tt | extracted core | met, stretch |
 
-The noise row is missed by a factor of three. Most of it is noise added during the read by the output mirror's gate drive above its loop's crossover, as `signoff/pending` explains. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png` (by `make sim` at commit 84e658e, whose cells are those of the CI run), and the operating points at every corner are in `doc/operating_points.rst`.
+The only row within 10 % of its limit is the headroom of `sum` at ss_cold. The noise row is missed by a factor of nearly three, mostly through noise added during the read by the output mirror's gate drive, as `signoff/pending` explains. The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run, and the operating points at every corner are in `doc/operating_points.rst`, from the first cut.
+
+## The drawn core
+
+`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 122.7 um, and signoff gives its area as 15,328 um². Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, with the `vref` replica beside them and the dump diodes in the next row. The J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
+
+![pacsi_core](doc/core_layout.png)
 
 ## Getting started
 
@@ -47,7 +57,7 @@ make sim     # the whole cell at typical with a full-range sine, held samples pr
 make test    # unit tests, then signoff run on every configuration, then the pending list
 ```
 
-`make corners` runs every bench at every corner, and `make mismatch` runs the offset bench over 30 seeded samples. `make model`, `make layout`, `make budget` and `make datasheet` are not built yet and say so. CI runs `.ci/run`, which installs the Python packages into `.venv` and calls `make test`.
+`make corners` runs every bench at every corner, and `make mismatch` runs the offset bench over 30 seeded samples. `make layout` draws and extracts the core. `make model`, `make budget` and `make datasheet` are not built yet and say so. CI runs `.ci/run`, which installs the Python packages into `.venv` and calls `make test`.
 
 ## Layout of the repository
 
@@ -58,8 +68,10 @@ make test    # unit tests, then signoff run on every configuration, then the pen
 | `figures/` | the measurements that turn each run into figures, and the plots |
 | `tests/` | unit tests of the measurements on synthetic records, and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the operating points and the design failures |
+| `layout/` | the klayout.db script that draws pacsi_core, and the script of its picture |
+| `runs/` | the noise row's recorded attempts and the crossings configuration, run by hand outside CI |
+| `doc/` | the design review, the crossings, the operating points, the design failures and the core's picture |
 
 ## Open work
 
-The list of what is not met or not built is `signoff/pending`, which CI prints. It holds the noise row, the real-number model and its row, the drawn core, the error budget, the datasheet and three of the four planted faults. The phase generator's epsilon falls to 8.2 ns in a hand run at ff, 1.89 V and -40 C, a crossing outside the four corners, and the generator gives no phase 1 at 20 MS/s at ss_hot.
+The list of what is not met or not built is `signoff/pending`, which CI prints. It holds the noise row, the real-number model and its row, the error budget, the datasheet and the planted fault that moves a model figure. The next issue redesigns the output mirror's read path for the noise row and builds the model, the budget and the datasheet.
