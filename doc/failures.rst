@@ -87,7 +87,7 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The dump diodes have a row of their own beside the memory's, and vss tracks guard the held gates' tracks across the riser field too. The coupling fell to 0.1 fF.
    * - The injection ratio on the extracted core fell to 3.0 at ss_hot, with the two-step spread at 840 nA against 340 nA on the schematic
      - ``sum`` moves from the sampling level to ``vref`` on the read by an amount that depends on the input, and 1.2 fF from ``sum`` into ``gc`` carried that step into the held coarse gate. Most of it was the met1 of ``sum`` beside that of ``gc`` down through the switch row's channel.
-     - Sc and Sf are the last island of their row, their strips are contacted at one end, and the held gates' tracks lie first in each channel, so that only the short stub of ``sum`` passes them. The coupling is 0.3 fF and the ratio is 5.9 at ss_cold and 6.6 at ss_hot on the extracted core.
+     - Sc and Sf are the last island of their row, their strips are contacted at one end, and the held gates' tracks lie first in each channel, so that only the short stub of ``sum`` passes them. The coupling is 0.3 fF, and the ratio is 5.81 at ss_cold and 6.37 at ss_hot in the CI run of commit cd468d1.
    * - Tracks of moving nets crossed the held gates' risers
      - Every track starts at its net's riser and runs right, so each one left of ``gc`` and ``gf`` passed under them on met2.
      - ``gc`` and ``gf`` rise on met4 over a vss sheet on met3, and the nets that run on met4 to their MIMs rise right of them.
@@ -95,11 +95,11 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The vias that were to join it to the vss tracks lay left of where those tracks start, and LVS passes a sheet with no device on it.
      - The vias sit where the vss tracks cross the sheet, and the script stops if none lands.
    * - Settling at ss_hot on the extracted core was 207 nA
-     - The drawn ``vcg`` wiring adds about 50 fF to the boost amplifier's 50 fF, which halved the boost loop's bandwidth, and ``sum`` and ``drain`` settled late.
-     - The boost's own capacitor is 20 fF. Settling at ss_hot is 158 nA and the gain-boost phase margin on the extracted core is still over 70 degrees.
+     - The drawn ``vcg`` wiring adds about 50 fF to the boost amplifier's own 50 fF. On the schematic, 57 fF more on ``vcg`` alone took settling at ss_hot from 92 to 157 nA.
+     - The boost's own capacitor is 20 fF. Settling at ss_hot is 149 nA and the gain-boost phase margin 72.8 degrees on the extracted core, in the CI run of commit cd468d1.
    * - THD at ss_cold on the extracted core was -55 dBc against -67 dBc on the schematic
-     - The schematic drew each wide device as one, while the layout splits it into fingers, and 2.25 um fingers of nfet_01v8_lvt and 4 um switch fingers need more Vgs and drop at ss_cold. A run of the extracted netlist with no wiring capacitance at all gave the same -54 dBc.
-     - The schematic now gives each device the fingers that are drawn, with w and m. The memory is drawn in 4.5 um fingers and the switches in 8 um fingers, which brings THD at ss_cold back to -67 dBc on the extracted core.
+     - The schematic drew each wide device as one, while the layout splits it into fingers. A run of the extracted netlist with no wiring capacitance at all gave -54 dBc, and schematic runs with the drawn fingers gave -59.4 dBc with the memory's 2.25 um fingers alone and -62.9 dBc with the switches' 4 um fingers alone.
+     - The schematic now gives each device the fingers that are drawn, with w and m. The memory is drawn in 4.5 um fingers and the switches in 8 um fingers, which gives -65.8 dBc at ss_cold on the extracted core in the CI run of commit cd468d1.
    * - Power rose from 1.04 to 1.07 mW once the schematic took the drawn fingers
      - The vbn master was drawn as two 1 um fingers, while each of its copies in the keep-alive and the generator is one 2 um finger, so the copies ran above 10 uA.
      - The vbn master is one 2 um finger too, which gives 1.04 mW again.

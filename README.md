@@ -33,14 +33,14 @@ Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run 
 | Phase margin, bias regulated cascode | 45 deg | 77.8 deg | ss_cold | extracted core | met |
 | Phase margin, output mirror loops | 45 deg | 55.4 deg | ff_hot | extracted core | met |
 | Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | -3.46 uA | tt | extracted core | met |
-| Epsilon, and at fast and cold and at 20 MS/s | 10 to 25 ns | 11.9 to 16.8 ns | ff_hot, ss_cold | generator schematic | met |
+| Epsilon, and at fast and cold and at 20 MS/s | 10 to 25 ns | 11.9 to 16.9 ns | ff_hot, ss_cold | generator schematic | met |
 | Headroom of `sum` at 150 uA | 0.75 V | 0.715 V | ss_cold | extracted core | met, within 10 % |
 | Cascode Vds at 50 uA | 0.1 V | 0.115 V | ss_cold | extracted core | met |
 | Model THD against the transistors | 3 dB | none | | | pending, no model yet |
 | Settling at 20 MS/s (stretch) | 200 nA | 608 nA | tt | extracted core | missed, stretch |
 | THD at typical (stretch) | -58 dBc | -63.9 dBc | tt | extracted core | met, stretch |
 
-The only row within 10 % of its limit is the headroom of `sum` at ss_cold. The noise row is missed by a factor of nearly three, mostly through noise added during the read by the output mirror's gate drive, as `signoff/pending` explains. The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run, and the operating points at every corner are in `doc/operating_points.rst`, from the first cut.
+The run of pacsi_core ends SIGNOFF PASS. The run of pacsi ends SIGNOFF OPEN, because the noise row and the model's row are pending, so the whole cell is not signed off. The only row within 10 % of its limit is the headroom of `sum` at ss_cold. The noise row is missed by a factor of nearly three, mostly through noise added during the read by the output mirror's gate drive, as `signoff/pending` explains. The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run, and the operating points at every corner are in `doc/operating_points.rst`, from the first cut.
 
 ## The drawn core
 
@@ -57,7 +57,7 @@ make sim     # the whole cell at typical with a full-range sine, held samples pr
 make test    # unit tests, then signoff run on every configuration, then the pending list
 ```
 
-`make corners` runs every bench at every corner, and `make mismatch` runs the offset bench over 30 seeded samples. `make layout` draws and extracts the core. `make model`, `make budget` and `make datasheet` are not built yet and say so. CI runs `.ci/run`, which installs the Python packages into `.venv` and calls `make test`.
+`make corners` runs every bench at every corner, and `make mismatch` runs the offset bench over 30 seeded samples. `make layout` draws and extracts the core. `make model`, `make budget` and `make datasheet` are not built yet and say so. CI runs `.ci/run`, which installs the Python packages into `.venv` and calls `make sim` and then `make test`.
 
 ## Layout of the repository
 

@@ -8,7 +8,7 @@ The noise row limits the output noise at 125 C to 100 nA rms, as an estimate fro
 | 2 | low-pass on the output devices' gates: an nfet_01v8 of W/L 10 with its gate at vdd, 10 pF of cap_mim_m3_1 to vdd | 121 nA | 117 nA | 168 nA | 1188 nA | missed, and settling broken, not kept |
 | 3 | as attempt 2 with W/L 30 | 121 nA | 140 nA | 185 nA | 5291 nA | missed, and settling broken, not kept |
 | 4a | the core sized against its sampled part: reference devices 8/8, J's cascode in its own well, the fine memory 7.5/1 with 0.58 pF, and 12 pF on `vbp` (hand run of the working tree before commit eb5db16) | 78.6 nA | 250.6 nA | 262.7 nA | 4.5 nA | missed; the function row missed by 7.06 uA at tt, because `vbp` came up too late, so not kept |
-| 4 | as 4a with 6 pF on `vbp` and the fine memory 9/1 with 0.68 pF, on the extracted core (CI run of commit cd468d1; 77.7 nA and 244 nA at ss_cold and ss_hot, 87.2 nA and 259 nA at ff_hot) | 82.7 nA | 251.7 nA | 264.6 nA | 149 nA at ss_hot, the worst corner | missed, kept |
+| 4 | as 4a with 6 pF on `vbp` and the fine memory 9/1 with 0.68 pF, on the extracted core (CI run of commit cd468d1; 77.7 nA and 244 nA at ss_cold and ss_hot, 87.2 nA and 259 nA at ff_hot) | 82.7 nA | 251.7 nA | 265.0 nA | 51 nA (149 nA at ss_hot, the worst corner) | missed, kept |
 
 Most of the read part comes from the devices that drive the mirror gate `vmg` (the fold mirror, the current doubler, the level shift and the `vmg` diode). Above the gate loop's crossover their noise reaches the output device, and the load passes it up to its 220 MHz pole. Filtering the output gates alone removes half of it but lags the output behind the input side, which breaks settling. The sampled part alone, 115 to 126 nA, is over the limit too, and about half of it is the memory's flicker noise from 100 kHz up, which the integral of the plan counts in full. Neither part is shown out of reach: the next attempts are a lower-noise gate drive for the mirror and more capacitance on the fine gate.
 
