@@ -23,7 +23,7 @@ LOOPS = [
     ("pm_mirror_deg", "pacsi_outmirror", "vcout", r"^xmcout"),
 ]
 INPUTS_UA = (50, 100, 150)
-MEMORY_GATES = {"vgc": "gc", "vgf": "gf"}
+MEMORY_GATES = {"vgc": "xdut.xcore.gc", "vgf": "xdut.xcore.gf"}
 PHASES = {"p1": "xdut.p1", "p2": "xdut.p2"}
 TOP = "pacsi"
 FIXTURE = ROOT / "benches" / "fixture_parts.spice"
@@ -108,7 +108,7 @@ def top_level(path):
     return found[0] + "\n"
 
 
-def deck(state, header, cells, probes, gates):
+def deck(state, header, cells, probes):
     """Deck text for one clock state, sweeping the inputs and both injections at each break."""
     read_state = state == "read"
     parameters = ["iin=50u", f"clk_level={'0' if read_state else '{vdd}'}"]
@@ -125,15 +125,15 @@ def deck(state, header, cells, probes, gates):
         "isense 0 sense dc {iin}",
     ]
     if read_state:
-        lines.append(".param " + " ".join(f"level_{name}=0" for name in gates))
-        lines += [f"{name} {node} 0 dc {{level_{name}}}" for name, node in gates.items()]
+        lines.append(".param " + " ".join(f"level_{name}=0" for name in MEMORY_GATES))
+        lines += [f"{name} {node} 0 dc {{level_{name}}}" for name, node in MEMORY_GATES.items()]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for current in INPUTS_UA:
         lines.append(f"alterparam iin={current}u")
         if read_state:
-            lines += [f"alterparam level_{name}={{gates_{current}_{name}}}" for name in gates]
+            lines += [f"alterparam level_{name}={{gates_{current}_{name}}}" for name in MEMORY_GATES]
         lines += ["reset", "op", f"echo state {state} input {current}"]
-        lines += [f"print v({node})" for node in (*PHASES.values(), *gates.values())]
+        lines += [f"print v({node})" for node in (*PHASES.values(), *MEMORY_GATES.values())]
         for net, path in probes:
             for run, (voltage, current_injection) in (("a", (1, 0)), ("b", (0, 1))):
                 lines += [f"alterparam tian_v_{net}={voltage}", f"alterparam tian_i_{net}={current_injection}", "reset", f"ac {SWEEP}"]
@@ -156,7 +156,7 @@ def run(text, folder, name):
     return log
 
 
-def operating_points(log, state, gates):
+def operating_points(log, state):
     """{input: {node: volts}} from the print lines after each 'state ... input ...' echo."""
     found, current = {}, None
     for line in log.split("\n"):
@@ -169,7 +169,7 @@ def operating_points(log, state, gates):
         if value and current is not None:
             found[current][value[1].lower()] = float(value[2])
     for current in INPUTS_UA:
-        wanted = {node.lower() for node in (*PHASES.values(), *gates.values())}
+        wanted = {node.lower() for node in (*PHASES.values(), *MEMORY_GATES.values())}
         if not wanted <= set(found.get(current, {})):
             raise MeasurementError(f"the {state} run printed no operating point for {current} uA")
     return found
@@ -230,19 +230,18 @@ def measure(loops=LOOPS, beside=()):
         probes.append((net.lower(), found[0]))
     cells = folder / "cells_split.spice"
     cells.write_text(text)
-    gates = {name: f"xdut.xcore.{net}" for name, net in MEMORY_GATES.items()}
 
     # Sampling state, then the read state with the memory gates held where sampling left them
     results = {}
-    log = run(deck("sampling", header, cells, probes, gates), folder, "sampling")
-    points = operating_points(log, "sampling", gates)
+    log = run(deck("sampling", header, cells, probes), folder, "sampling")
+    points = operating_points(log, "sampling")
     check_state(points, "sampling", vdd)
     results["sampling"] = margins(folder, "sampling", probes)
-    levels = {f"gates_{current}_{name}": points[current][node.lower()] for current in INPUTS_UA for name, node in gates.items()}
-    text = deck("read", header, cells, probes, gates)
+    levels = {f"gates_{current}_{name}": points[current][node.lower()] for current in INPUTS_UA for name, node in MEMORY_GATES.items()}
+    text = deck("read", header, cells, probes)
     text = re.sub(r"\{(gates_\d+_\w+)\}", lambda match: f"{levels[match[1]]:.9g}", text)
     log = run(text, folder, "read")
-    check_state(operating_points(log, "read", gates), "read", vdd)
+    check_state(operating_points(log, "read"), "read", vdd)
     results["read"] = margins(folder, "read", probes)
 
     # Worst of each figure

@@ -48,14 +48,17 @@ def run(tmp_path, netlist):
     return subprocess.run([sys.executable, "benches/stability.py"], cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
 
 
-def test_toy_cell_gives_the_worst_margin_of_each_figure(tmp_path):
-    done = run(tmp_path, TOY)
+def assert_expected_margins(done, figures):
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    figures, bias, mirror = expected()
     assert list(printed) == list(figures)
     for name, value in figures.items():
         assert float(printed[name]) == pytest.approx(value, abs=0.2), name
+
+
+def test_toy_cell_gives_the_worst_margin_of_each_figure(tmp_path):
+    figures, bias, mirror = expected()
+    assert_expected_margins(run(tmp_path, TOY), figures)
 
     # The bias worst is the last input, the mirror worst the first state, and neither is a tie
     assert np.argmin(bias) == 2 and sorted(bias)[1] - min(bias) > 1
@@ -79,13 +82,8 @@ def test_a_missing_setting_fails_the_bench(tmp_path):
 
 
 def test_a_flat_core_gives_the_same_margins(tmp_path):
-    done = run(tmp_path, TOY.with_name("stability_toy_flat.spice"))
-    assert done.returncode == 0, done.stderr
-    printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     figures, _, _ = expected()
-    assert list(printed) == list(figures)
-    for name, value in figures.items():
-        assert float(printed[name]) == pytest.approx(value, abs=0.2), name
+    assert_expected_margins(run(tmp_path, TOY.with_name("stability_toy_flat.spice")), figures)
 
 
 def test_a_core_with_only_some_blocks_fails_the_bench(tmp_path):
