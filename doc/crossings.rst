@@ -68,4 +68,4 @@ The four sign-off corners pair slow process with typical passives and fast proce
 
 Every row is met at every crossing. Two are within 10 % of their limits, the injection ratio of 5.26 at slow process, cold and low passives, where the fine gate's MIM capacitor is at its low end, and the cascode's Vds of 0.106 V at fast and cold. Neither became a row of the project's own, because both hold. We did not look further into the causes. Settling at 20 MS/s is a stretch row and is missed at every crossing, as at the corners.
 
-Before the generator took its ramp currents from the reference, a hand run of the generator alone at fast process, 1.89 V and -40 C gave an epsilon of 8.2 ns. That crossing is now the row generator_epsilon_fast_cold.
+Before the generator took its ramp currents from the reference, a hand run of the first cut's generator alone at fast process, 1.89 V and -40 C gave an epsilon of 8.2 ns. That crossing is now the row generator_epsilon_fast_cold.

@@ -72,10 +72,10 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - ``make sim`` names its run folder and plots from it, and CI runs ``make sim`` on every clean clone before ``make test``.
    * - The hold amplifier's PMOS load left saturation at ss_cold and 150 uA, so ``hold`` sat 13 to 18 mV under ``vref`` and the hold loop's gain fell to 15.6 dB
      - The load pair was 2/1, so its overdrive took most of the 0.175 V left above ``vcin``.
-     - The load pair is 8/1, which brings the hold loop's gain to 26.7 dB and ``hold`` within 9 mV of ``vref`` at ss_cold.
+     - The load pair is 8/1, which brings the hold loop's gain to 26.7 dB and ``hold`` within 9 mV of ``vref`` at ss_cold, in hand runs of the stability and op benches at commit 7e43ca4.
    * - The held samples at start-up missed by 7 uA at tt with 12 pF on ``vbp``
      - The filter capacitor sits from ``vbp`` to ``vdd``, so at power-up ``vbp`` follows the supply and only the 10 uA of the vbp master pulls it down, which took past the first held sample of the function bench.
-     - 6 pF on ``vbp``. In hand runs on the schematic the start-up samples then met the row at all four corners, and the sampled part of the noise at tt and 125 C rose from 78.6 to 85.7 nA.
+     - 6 pF on ``vbp``. In hand runs on the schematic of the working tree before commit eb5db16 the start-up samples then met the row at all four corners, and the sampled part of the noise at tt and 125 C rose from 78.6 to 85.7 nA.
    * - The coarse and fine memories could not interdigitate
      - The fine memory was 7.5/1, whose fingers cannot match the coarse memory's 2.25 um fingers, and the ``vref`` replica's ratio of one tenth of 45 no longer held.
      - The fine memory is 9/1 again, and its capacitor is 0.68 pF so that C_gf / g_mf stays at 2.2 ns.
@@ -84,10 +84,10 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The nets that benches probe (``gc``, ``gf``, ``vcg``, ``aj``, ``vcb``) are ports of their blocks and nets of pacsi_core, labelled by those names in the layout, so one path serves both.
    * - Settling on the extracted core was 201 nA at tt against 16 nA on the schematic
      - The dump diodes shared the memory's row, and 0.57 fF from ``dump`` into ``gc`` carried every step of ``in`` during the read into the held coarse gate. ``dump`` also floats on phase 1 and sinks by an amount that depends on the period.
-     - The dump diodes have a row of their own beside the memory's, and vss tracks guard the held gates' tracks across the riser field too. The coupling fell to 0.1 fF.
+     - The dump diodes have a row of their own beside the memory's, and vss tracks guard the held gates' tracks across the riser field too. The coupling fell to 0.1 fF in the extraction of commit cd468d1.
    * - The injection ratio on the extracted core fell to 3.0 at ss_hot, with the two-step spread at 840 nA against 340 nA on the schematic
      - ``sum`` moves from the sampling level to ``vref`` on the read by an amount that depends on the input, and 1.2 fF from ``sum`` into ``gc`` carried that step into the held coarse gate. Most of it was the met1 of ``sum`` beside that of ``gc`` down through the switch row's channel.
-     - Sc and Sf are the last island of their row, their strips are contacted at one end, and the held gates' tracks lie first in each channel, so that only the short stub of ``sum`` passes them. The coupling is 0.3 fF, and the ratio is 5.81 at ss_cold and 6.37 at ss_hot in the CI run of commit cd468d1.
+     - Sc and Sf are the last island of their row, their strips are contacted at one end, and the held gates' tracks lie first in each channel, so that only the short stub of ``sum`` passes them. The coupling is 0.3 fF in the extraction of commit cd468d1, and the ratio is 5.81 at ss_cold and 6.37 at ss_hot in the CI run of commit cd468d1.
    * - Tracks of moving nets crossed the held gates' risers
      - Every track starts at its net's riser and runs right, so each one left of ``gc`` and ``gf`` passed under them on met2.
      - ``gc`` and ``gf`` rise on met4 over a vss sheet on met3, and the nets that run on met4 to their MIMs rise right of them.
@@ -95,11 +95,17 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The vias that were to join it to the vss tracks lay left of where those tracks start, and LVS passes a sheet with no device on it.
      - The vias sit where the vss tracks cross the sheet, and the script stops if none lands.
    * - Settling at ss_hot on the extracted core was 207 nA
-     - The drawn ``vcg`` wiring adds about 50 fF to the boost amplifier's own 50 fF. On the schematic, 57 fF more on ``vcg`` alone took settling at ss_hot from 92 to 157 nA.
+     - The drawn ``vcg`` wiring adds about 50 fF to the boost amplifier's own 50 fF. In hand runs on the schematic of commit ceba18e, 57 fF more on ``vcg`` alone took settling at ss_hot from 92 to 157 nA.
      - The boost's own capacitor is 20 fF. Settling at ss_hot is 149 nA and the gain-boost phase margin 72.8 degrees on the extracted core, in the CI run of commit cd468d1.
    * - THD at ss_cold on the extracted core was -55 dBc against -67 dBc on the schematic
-     - The schematic drew each wide device as one, while the layout splits it into fingers. A run of the extracted netlist with no wiring capacitance at all gave -54 dBc, and schematic runs with the drawn fingers gave -59.4 dBc with the memory's 2.25 um fingers alone and -62.9 dBc with the switches' 4 um fingers alone.
+     - The schematic drew each wide device as one, while the layout splits it into fingers. In hand runs of commit 3cf88a5, the extracted netlist with no wiring capacitance at all gave -54 dBc, and schematic runs with the drawn fingers gave -59.4 dBc with the memory's 2.25 um fingers alone and -62.9 dBc with the switches' 4 um fingers alone.
      - The schematic now gives each device the fingers that are drawn, with w and m. The memory is drawn in 4.5 um fingers and the switches in 8 um fingers, which gives -65.8 dBc at ss_cold on the extracted core in the CI run of commit cd468d1.
    * - Power rose from 1.04 to 1.07 mW once the schematic took the drawn fingers
      - The vbn master was drawn as two 1 um fingers, while each of its copies in the keep-alive and the generator is one 2 um finger, so the copies ran above 10 uA.
      - The vbn master is one 2 um finger too, which gives 1.04 mW again.
+   * - A 10 uA keeper on the dump diode made settling worse, 404 nA at tt, in a hand run on the schematic of commit eb5db16 with the keeper and the extracted ``dump`` couplings added
+     - The keeper fixed the dump level on phase 1, but the larger part of the error was the step of ``in`` during the read, which reached ``gc`` through the same coupling.
+     - Not kept. The coupling itself was removed in the layout, as the note on settling says.
+   * - The coarse-phase fault patch no longer applied after a comment line was added to the memory cell
+     - The patch has no context lines, so it names the line number of Sc, and the new line moved Sc down by one.
+     - The hunk names the new line. The fault ran and was caught in CI.
