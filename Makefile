@@ -50,8 +50,25 @@ gds:
 layout: gds
 	signoff extract signoff/pacsi_core.toml
 
-model budget datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# Error budget at tt: one signoff sim run a bench, two at a time, each stamped with its commit
+BUDGET := build/budget
+BUDGET_RUNS := budget_settling thd budget_injection function noise offset budget_conductance
+BUDGET_FLAGS_noise := --at temp=27
+BUDGET_FLAGS_offset := --samples 0
+
+budget: $(PYTHON) gds
+	rm -rf $(BUDGET)
+	$(MAKE) -j2 $(BUDGET_RUNS:%=$(BUDGET)/%.commit)
+	$(PYTHON) -m figures.budget $(BUDGET) doc/budget.rst $(BUDGET)/budget.json
+
+# A missed row still leaves its records, which figures/budget.py checks, so the run's exit code is printed, not obeyed
+$(BUDGET)/%.commit:
+	mkdir -p $(BUDGET)
+	signoff sim signoff/pacsi.toml $* --corner tt $(BUDGET_FLAGS_$*) --out $(BUDGET)/$* > $(BUDGET)/$*.log 2>&1 || echo "signoff sim $* exited with $$?, see $(BUDGET)/$*.log"
+	git describe --always --abbrev=7 --dirty > $@
 
 clean:
 	rm -rf build

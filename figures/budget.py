@@ -1,0 +1,515 @@
+"""Error budget at tt: distortion and offset split among injection, output conductance, settling and noise."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from figures import MeasurementError, noise
+from figures.held import after_periods, pairs, settled_pairs
+from figures.injection import staircase_levels
+from figures.post_function import STARTUP_PERIODS as FUNCTION_STARTUP
+from figures.post_noise import LOAD_CAPACITANCE, logged
+from figures.post_offset import SETTLE_PERIODS as OFFSET_SETTLE
+from figures.thd import harmonic_bins, thd_dbc
+from figures.waves import at, crossings, read
+
+LEVELS = 11
+STEP = 10e-6
+STAIRCASE_STARTUP = 4
+THD_SETTLE = 8
+SAMPLES = 64
+CYCLES = 7
+FIT_DEGREE = 5
+
+# The held gates are read 1 ns before p1c starts to fall, as the input is, and 0.5 ns after
+# p1 falls, when its edge is over but before p2d and p2 rise.
+GATE_LEAD = 1e-9
+GATE_DELAY = 0.5e-9
+
+# The stretched run samples each phase of the sine a little earlier, by three quarters of the
+# delay from the clk fall to the p1 fall, so its inputs differ by up to about 2 uA
+INPUT_MATCH = 3e-6
+
+# A static curve may be read this far outside its levels
+REACH = 2e-6
+
+RUNS = ("budget_injection", "budget_conductance", "budget_settling", "thd", "noise", "offset", "function")
+
+
+# Records of the budget decks' run logs
+
+def log_rows(text, tag, fields):
+    """Rows of numbers from the lines 'tag v1 v2 ...' that a deck echoes, fields numbers a line."""
+    rows = []
+    for line in re.findall(rf"(?m)^{tag} (.*)$", text):
+        words = line.split()
+        if len(words) != fields:
+            raise MeasurementError(f"a '{tag}' line holds {len(words)} numbers, not {fields}: {line.strip()[:80]}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasurementError(f"a '{tag}' line holds a non-number: {line.strip()[:80]}") from None
+    if not rows:
+        raise MeasurementError(f"the log holds no '{tag}' line")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"a '{tag}' line holds a NaN or infinity")
+    return table
+
+
+def levels_of(tables, what):
+    """The level column shared by every table, LEVELS of them, rising."""
+    levels = tables[0][:, 0]
+    if len(levels) != LEVELS or np.any(np.diff(levels) <= 0):
+        raise MeasurementError(f"the {what} holds {len(levels)} levels, not {LEVELS} rising ones")
+    for table in tables[1:]:
+        if table.shape[0] != LEVELS or not np.allclose(table[:, 0], levels):
+            raise MeasurementError(f"the {what} lines do not give the same {LEVELS} levels")
+    return levels
+
+
+def high(values, vdd, what):
+    if np.any(np.asarray(values) < 0.9 * vdd):
+        raise MeasurementError(f"{what} is not high in every state that needs it")
+
+
+def low(values, vdd, what):
+    if np.any(np.asarray(values) > 0.1 * vdd):
+        raise MeasurementError(f"{what} is not low in every state that needs it")
+
+
+def conductance_records(text, vdd):
+    """(input, conductance error, output error with the gates held) by level, in amperes."""
+    sample = log_rows(text, "sample", 7)
+    held = log_rows(text, "read", 6)
+    forced = log_rows(text, "forced", 6)
+    levels_of([sample, held, forced], "conductance run")
+    high(sample[:, 5], vdd, "p1 while sampling")
+    low(sample[:, 6], vdd, "p2 while sampling")
+    low(held[:, 4], vdd, "p1 on the read")
+    high(held[:, 5], vdd, "p2 on the read")
+    low(forced[:, 3], vdd, "forced p2")
+    low(forced[:, 4], vdd, "forced p2b")
+    return sample[:, 1] * 1e-6, forced[:, 5] * 1e-9, held[:, 3] * 1e-9
+
+
+def transconductances(text, vdd):
+    """(input, g_m of the coarse memory, g_m of the fine memory) by level, in amperes and siemens."""
+    table = log_rows(text, "gm", 5)
+    levels_of([table], "injection run's gm")
+    if np.any(table[:, 2:4] <= 0):
+        raise MeasurementError("a memory transconductance is not positive")
+    low(table[:, 4], vdd, "p1c with the fine memory alone")
+    return table[:, 1] * 1e-6, table[:, 2] * 1e-3, table[:, 3] * 1e-3
+
+
+def gate_steps(wave, vdd):
+    """Each staircase level's last sample: input, held - input, and the steps of gc and gf.
+
+    A gate's step on sampling runs from 1 ns before p1c starts to fall, with both switches
+    closed on the settled input, to 0.5 ns after p1 falls, so the fine gate's step holds both its
+    absorption of the coarse error and its own switch's error. Its step on the read runs from
+    there to the read instant, while sum and drain move to their read voltages.
+    """
+    instants, inputs, held = pairs(wave, vdd)
+    settled = after_periods(wave, vdd, instants, STAIRCASE_STARTUP)
+    instants, inputs, held = instants[settled], inputs[settled], held[settled]
+    last = staircase_levels(inputs, LEVELS, STEP)
+    instants, inputs, held = instants[last], inputs[last], held[last]
+
+    t = wave["time"]
+    starts = crossings(t, wave["v(xdut.p1c)"], 0.9 * vdd, rising=False)
+    clk_falls = crossings(t, wave["v(clk)"], vdd / 2, rising=False)
+    clk_rises = crossings(t, wave["v(clk)"], vdd / 2, rising=True)
+    before, reads = [], []
+    for instant in instants:
+        found = starts[(starts < instant) & (starts > instant - 50e-9)]
+        if len(found) != 1:
+            raise MeasurementError(f"{len(found)} falls of p1c lie in the 50 ns before the p1 fall at {instant:.4g} s, not one")
+        before.append(found[0] - GATE_LEAD)
+        reads.append(clk_rises[clk_rises > instant][0] + instant - clk_falls[clk_falls < instant][-1])
+    before, after, reads = np.array(before), instants + GATE_DELAY, np.array(reads)
+    sampling, reading = [], []
+    for gate in ("v(xdut.xcore.gc)", "v(xdut.xcore.gf)"):
+        opened = at(t, wave[gate], after)
+        sampling.append(opened - at(t, wave[gate], before))
+        reading.append(at(t, wave[gate], reads) - opened)
+    return inputs, held - inputs, sampling, reading
+
+
+def injection_error(coarse_step, fine_step, coarse_gm, fine_gm):
+    """Change of the memory current from the gates' steps, in amperes."""
+    parts = [np.asarray(part, float) for part in (coarse_step, fine_step, coarse_gm, fine_gm)]
+    if len({part.shape for part in parts}) != 1:
+        raise MeasurementError("the gate steps and transconductances are not of one length")
+    return parts[2] * parts[0] + parts[3] * parts[1]
+
+
+class Curve:
+    """A static error against input current, a polynomial through its levels."""
+
+    def __init__(self, inputs, errors, what):
+        inputs, errors = np.asarray(inputs, float), np.asarray(errors, float)
+        if inputs.shape != errors.shape or inputs.size < FIT_DEGREE + 2:
+            raise MeasurementError(f"the {what} curve needs {FIT_DEGREE + 2} or more levels of input and error")
+        if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(errors))) or np.any(np.diff(inputs) <= 0):
+            raise MeasurementError(f"the {what} curve's inputs do not rise, or a value is not finite")
+        self.what = what
+        self.low, self.high = inputs[0], inputs[-1]
+        self.fit = np.polynomial.Polynomial.fit(inputs, errors, FIT_DEGREE)
+
+    def __call__(self, current):
+        current = np.asarray(current, float)
+        if current.min() < self.low - REACH or current.max() > self.high + REACH:
+            raise MeasurementError(f"the {what_range(self)} curve is read outside its levels at {current.min() * 1e6:.4g} to {current.max() * 1e6:.4g} uA")
+        return self.fit(current)
+
+
+def what_range(curve):
+    return f"{curve.what} ({curve.low * 1e6:.4g} to {curve.high * 1e6:.4g} uA)"
+
+
+# Records of transient runs
+
+def held_record(wave, vdd, settle=THD_SETTLE, length=SAMPLES):
+    """(inputs, held) of the first length samples after settle clk periods."""
+    instants, inputs, held = pairs(wave, vdd)
+    keep = after_periods(wave, vdd, instants, settle)
+    if keep.sum() < length:
+        raise MeasurementError(f"{wave.source} holds {keep.sum()} held samples after {settle} periods, not {length}")
+    return inputs[keep][:length], held[keep][:length]
+
+
+def settling_errors(nominal, stretched):
+    """held - input at the nominal clock less that at the stretched clock, sample by sample.
+
+    nominal and stretched are (inputs, held) records of the same stimulus, whose inputs must
+    line up.
+    """
+    (inputs, held), (slow_inputs, slow_held) = nominal, stretched
+    if np.shape(inputs) != np.shape(slow_inputs):
+        raise MeasurementError("the nominal and stretched records are not of one length")
+    worst = float(np.max(np.abs(np.asarray(inputs) - np.asarray(slow_inputs))))
+    if worst > INPUT_MATCH:
+        raise MeasurementError(f"the stretched record's inputs miss the nominal ones by up to {worst * 1e6:.3g} uA, so its samples do not line up")
+    return (np.asarray(held) - inputs) - (np.asarray(slow_held) - slow_inputs)
+
+
+# Distortion
+
+def phasors(record, cycles=CYCLES, length=SAMPLES):
+    """(fundamental, harmonics 2 to 9) bins of a record's spectrum, complex."""
+    record = np.asarray(record, float)
+    if record.shape != (length,) or not np.all(np.isfinite(record)):
+        raise MeasurementError(f"a distortion record holds {record.size} finite samples, not {length}")
+    fundamental, harmonics = harmonic_bins(length, cycles)
+    spectrum = np.fft.rfft(record)
+    return spectrum[fundamental], spectrum[harmonics]
+
+
+def dbc(harmonics, fundamental):
+    """Power of the harmonics over the fundamental's, in dBc."""
+    power = float(np.sum(np.abs(harmonics) ** 2))
+    if not abs(fundamental) > 0:
+        raise MeasurementError("the fundamental is zero")
+    if power == 0:
+        return -np.inf
+    return 10 * np.log10(power / abs(fundamental) ** 2)
+
+
+def noise_ratio(sigma, amplitude, length=SAMPLES, harmonics=8):
+    """Expected power of white noise of sigma rms in the harmonic bins, over the fundamental's.
+
+    Each bin of a length-point spectrum holds length * sigma^2 of it on average, and a tone of
+    the given amplitude (length * amplitude / 2)^2.
+    """
+    if not sigma >= 0 or not amplitude > 0:
+        raise MeasurementError(f"noise of {sigma} A against a tone of {amplitude} A gives no ratio")
+    return 4 * harmonics * sigma**2 / (length * amplitude**2)
+
+
+def harmonic_amplitude(ratio, amplitude):
+    """The summed amplitude of harmonics that a power ratio gives against a tone."""
+    return amplitude * np.sqrt(ratio)
+
+
+# Noise run
+
+def noise_rms(folder):
+    """The noise bench's sampled and read parts added in rms, in amperes, an estimate from .noise."""
+    folder = Path(folder)
+    gate = read(folder / "noise_sample.dat")
+    output = read(folder / "noise_read.dat")
+    gm = 1 / logged(folder / "run.log", "gf_transimpedance")
+    sampled = noise.sampled_noise(gate["frequency"], gate["onoise_spectrum"], gm)
+    resistance = logged(folder / "run.log", "load_resistance")
+    shaped = noise.into_load(output["frequency"], output["onoise_spectrum"], resistance, LOAD_CAPACITANCE)
+    return noise.total(sampled, noise.integrate(output["frequency"], shaped))
+
+
+# Run folders
+
+def run_folder(root, bench):
+    """The one corner folder of a signoff sim run of bench under root/bench."""
+    found = sorted(path for path in (Path(root) / bench / "spec" / bench).glob("*") if path.is_dir())
+    if len(found) != 1:
+        raise MeasurementError(f"{Path(root) / bench} holds {len(found)} runs of {bench}, not one; run make budget")
+    return found[0]
+
+
+def conditions(folder):
+    """(corner, vdd, temperature) from the header of a run's deck."""
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise MeasurementError(f"{deck} is missing")
+    found = re.search(r"(?m)^\* run at (\S+), ([\d.]+) V, (-?[\d.]+) C", deck.read_text(errors="replace"))
+    if not found:
+        raise MeasurementError(f"{deck} does not say its corner, supply and temperature")
+    return found[1], float(found[2]), float(found[3])
+
+
+def run_commit(root, bench):
+    stamp = Path(root) / f"{bench}.commit"
+    if not stamp.is_file():
+        raise MeasurementError(f"{stamp} is missing, so the run's commit is unknown; run make budget")
+    text = stamp.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", text):
+        raise MeasurementError(f"{stamp} reads '{text[:40]}', not a commit")
+    return text
+
+
+# The budget
+
+def budget(root):
+    """Every share and whole-cell figure of the budget, from the runs under root."""
+    root = Path(root)
+    folders = {bench: run_folder(root, bench) for bench in RUNS}
+    commits = {run_commit(root, bench) for bench in RUNS}
+    if len(commits) != 1:
+        raise MeasurementError(f"the budget's runs come from different commits: {', '.join(sorted(commits))}; run make budget")
+    corners = {bench: conditions(folder) for bench, folder in folders.items()}
+    corner, vdd, _ = corners["thd"]
+    if {(name, volts) for name, volts, _ in corners.values()} != {(corner, vdd)}:
+        raise MeasurementError("the budget's runs are not all at one corner")
+
+    # Static curves
+    text = (folders["budget_conductance"] / "run.log").read_text(errors="replace")
+    read_inputs, conductance, output_error = conductance_records(text, vdd)
+    text = (folders["budget_injection"] / "run.log").read_text(errors="replace")
+    gm_inputs, coarse_gm, fine_gm = transconductances(text, vdd)
+    step_inputs, static_error, sampling, reading = gate_steps(read(folders["budget_injection"] / "budget_injection.dat"), vdd)
+    if np.max(np.abs(step_inputs - gm_inputs)) > 1e-6:
+        raise MeasurementError("the staircase's levels and those of its operating points differ by more than 1 uA")
+    injection = injection_error(*sampling, coarse_gm, fine_gm)
+    coupling = injection_error(*reading, coarse_gm, fine_gm)
+    curves = {
+        "injection": Curve(step_inputs, injection, "injection"),
+        "coupling": Curve(step_inputs, coupling, "hold coupling"),
+        "conductance": Curve(read_inputs, conductance, "output conductance"),
+        "read": Curve(read_inputs, output_error - conductance, "read path"),
+    }
+
+    # Distortion
+    nominal = held_record(read(folders["thd"] / "thd.dat"), vdd)
+    stretched = held_record(read(folders["budget_settling"] / "budget_settling.dat"), vdd)
+    inputs, held = nominal
+    settling = settling_errors(nominal, stretched)
+    fundamental, held_harmonics = phasors(held)
+    amplitude = 2 * abs(fundamental) / SAMPLES
+    records = {
+        "injection": curves["injection"](inputs),
+        "conductance": curves["conductance"](inputs),
+        "settling": settling,
+        "coupling": curves["coupling"](inputs),
+        "read": curves["read"](inputs),
+        "input": np.asarray(inputs, float),
+    }
+    shares = {name: phasors(record)[1] for name, record in records.items()}
+    sigma = noise_rms(folders["noise"])
+    noise_power = noise_ratio(sigma, amplitude)
+    deterministic = sum(shares.values())
+    distortion = {name: dbc(harmonics, fundamental) for name, harmonics in shares.items()}
+    distortion["noise"] = 10 * np.log10(noise_power) if noise_power > 0 else -np.inf
+    distortion["sum"] = dbc(deterministic, fundamental)
+    distortion["power_sum"] = 10 * np.log10(sum(np.sum(np.abs(h) ** 2) for h in shares.values()) / abs(fundamental) ** 2)
+    distortion["with_noise"] = 10 * np.log10(10 ** (distortion["sum"] / 10) + noise_power)
+    distortion["whole"] = thd_dbc(held, CYCLES, SAMPLES)
+    amplitudes = {name: harmonic_amplitude(10 ** (value / 10), amplitude) for name, value in distortion.items()}
+
+    # Offset at the offset bench's input, and the function bench's mean
+    offset_inputs, offset_held = settled_pairs(read(folders["offset"] / "offset.dat"), vdd, OFFSET_SETTLE)
+    level = float(np.mean(offset_inputs))
+    offset = {name: float(curves[name](level)) for name in ("injection", "conductance", "coupling", "read")}
+    offset["settling"] = float(np.mean(settling))
+    offset["noise"] = 0.0
+    offset["sum"] = sum(offset[name] for name in ("injection", "conductance", "settling", "noise", "coupling", "read"))
+    offset["whole"] = float(np.mean(offset_held - offset_inputs))
+    function_inputs, function_held = settled_pairs(read(folders["function"] / "function.dat"), vdd, FUNCTION_STARTUP)
+    predicted = sum(curves[name](function_inputs) for name in ("injection", "conductance", "coupling", "read"))
+    function = {
+        "mean": float(np.mean(function_held - function_inputs)),
+        "predicted_mean": float(np.mean(predicted)),
+        "worst": float(np.max(np.abs(function_held - function_inputs))),
+        "predicted_worst": float(np.max(np.abs(predicted))),
+    }
+
+    return {
+        "corner": corner,
+        "vdd": vdd,
+        "temperatures": {bench: temperature for bench, (_, _, temperature) in corners.items()},
+        "commit": commits.pop(),
+        "folders": {bench: str(folder) for bench, folder in folders.items()},
+        "amplitude_a": amplitude,
+        "offset_input_a": level,
+        "noise_rms_a": sigma,
+        "distortion_dbc": distortion,
+        "harmonics_a": amplitudes,
+        "offset_a": offset,
+        "function_a": function,
+        "levels": {
+            "input_a": list(step_inputs),
+            "injection_a": list(injection),
+            "coupling_a": list(coupling),
+            "static_error_a": list(static_error),
+            "conductance_a": list(conductance),
+            "output_error_a": list(output_error),
+            "coarse_gm_s": list(coarse_gm),
+            "fine_gm_s": list(fine_gm),
+        },
+    }
+
+
+# The document
+
+SHARES = [
+    ("injection", "Injection, the held gates' steps as Sc and Sf open"),
+    ("conductance", "Output conductance, ``sum`` at its read voltage against its sampling one"),
+    ("settling", "Settling, the nominal clock against one stretched fourfold"),
+    ("noise", "Noise, expected in the harmonic bins (an estimate from .noise)"),
+]
+OTHERS = [
+    ("coupling", "Hold coupling, the held gates' drift from the p1 fall to the read"),
+    ("read", "Read path, held gates' output against the memory current"),
+    ("input", "Input node, harmonics of the current entering ``in``"),
+]
+
+
+def number(value, digits=3):
+    if not np.isfinite(value):
+        return "none"
+    return f"{value:.{digits}g}"
+
+
+def table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def document(result, generator="figures/budget.py"):
+    distortion, harmonics, offset, function = result["distortion_dbc"], result["harmonics_a"], result["offset_a"], result["function_a"]
+    temperatures = result["temperatures"]
+    runs = ", ".join(f"``{bench}``" for bench in RUNS)
+    lines = [
+        "Error budget",
+        "============",
+        "",
+        f"This file is generated by ``{generator}`` (``make budget``) from runs of ``signoff sim signoff/pacsi.toml`` at {result['corner']} "
+        f"({result['vdd']:g} V, {temperatures['thd']:g} C) at commit {result['commit']}, one run a bench: {runs}. "
+        "The core is drawn and extracted, and the output mirror and the phase generator are schematics.",
+        "",
+        "We split the two errors that the whole cell shows at typical, its distortion and its offset, among the four mechanisms "
+        "of a switched-current memory. Each share comes from a run that isolates it. Injection is the memory current that the held gates' steps "
+        "carry, from an 11-level staircase in which each gate is read with both switches closed and again just after p1 falls, "
+        "times each memory's transconductance from a small-signal transfer function at the same level. Output conductance is the change of the "
+        "memory current between the voltage of ``sum`` on sampling and on the read, with the gates held at their sampled levels, S_in and S_out "
+        "forced open and ``sum`` forced through 1 Ohm. Settling is the held-minus-input error of the THD bench at 10 MS/s less that of the same "
+        "sine with every clock period and the sine stretched fourfold, sample by sample. Noise is the noise bench's estimate, sampled and read "
+        f"parts together, at {temperatures['noise']:g} C.",
+        "",
+        "Three lines lie outside the four mechanisms. Hold coupling is the drift of the held gates between the p1 fall and the read "
+        "instant, as ``sum`` and ``drain`` move to their read voltages, times the same transconductances. "
+        "The read path is the rest of the output error of a read with the gates held, "
+        "mostly the output mirror's gain error. The input node is the distortion of the current that actually enters ``in`` from the "
+        "sense mirror's 100 kOhm, which the THD of the held samples includes and a held-minus-input error does not.",
+        "",
+        "Distortion",
+        "----------",
+        "",
+        f"The stimulus is that of the THD bench, 64 coherent held samples of 7 cycles at 1.094 MHz, of {result['amplitude_a'] * 1e6:.3g} uA amplitude "
+        "as it reaches ``in``. A static share is its curve against input current, a polynomial of degree 5 through the levels, read at each "
+        "held sample's input. Every share is given as the summed amplitude of its harmonics 2 to 9 and as dBc.",
+        "",
+    ]
+    rows = [[label, number(harmonics[name] * 1e9), number(distortion[name], 4)] for name, label in SHARES + OTHERS]
+    rows += [
+        ["Sum of all but noise, harmonic by harmonic", number(harmonics["sum"] * 1e9), number(distortion["sum"], 4)],
+        ["Sum of all but noise, in power", number(harmonics["power_sum"] * 1e9), number(distortion["power_sum"], 4)],
+        ["Whole cell, THD bench", number(harmonics["whole"] * 1e9), number(distortion["whole"], 4)],
+        ["Sum with noise added in power", number(harmonics["with_noise"] * 1e9), number(distortion["with_noise"], 4)],
+    ]
+    lines += table(["Share", "Harmonics (nA)", "THD (dBc)"], rows, [60, 20, 20])
+    lines += [
+        "",
+        "We add the deterministic shares harmonic by harmonic as complex bins, because each is an error of the same 64 samples "
+        "and they superpose, so their sum is what the whole cell's THD should be, while the power sum would hold only if their phases were unrelated. "
+        f"Noise is random and adds in power. ngspice's devices are silent in a transient, so the whole cell's figure holds no noise. "
+        f"The noise of {result['noise_rms_a'] * 1e9:.3g} nA rms would spread over all 31 bins of a silicon record and put the amount shown into the eight harmonic bins.",
+        "",
+        "Offset",
+        "------",
+        "",
+        f"The offset is the held-minus-input error of the offset bench on its nominal sample, at {result['offset_input_a'] * 1e6:.4g} uA of input. "
+        "A static share is its curve read at that input. Settling adds no error to a constant input, and we give its mean over the THD stimulus. "
+        "Noise has no mean.",
+        "",
+    ]
+    rows = [[label.split(",")[0], number(offset[name] * 1e9, 4)] for name, label in SHARES + OTHERS[:2]]
+    rows += [["Sum", number(offset["sum"] * 1e9, 4)], ["Whole cell, offset bench", number(offset["whole"] * 1e9, 4)]]
+    lines += table(["Share", "Offset (nA)"], rows, [60, 40])
+    lines += [
+        "",
+        "Offsets are signed errors of the same held sample, so they add linearly. "
+        "The offset row's three sigma over 30 seeded samples is the mismatch of the output mirror and of J's copies, which no share here holds.",
+        "",
+        "The function bench's full-range sine gives a mean held-minus-input error of "
+        f"{function['mean'] * 1e9:.4g} nA and a worst of {function['worst'] * 1e9:.4g} nA. The static shares read at its inputs give a mean of "
+        f"{function['predicted_mean'] * 1e9:.4g} nA and a worst of {function['predicted_worst'] * 1e9:.4g} nA. Its settling was not run stretched, so it is left out.",
+        "",
+        "Levels",
+        "------",
+        "",
+        "The staircase's levels, with the injection and hold coupling shares, the whole cell's held-minus-input error at each level, the output conductance share "
+        "and the output error of a read with the gates held.",
+        "",
+    ]
+    levels = result["levels"]
+    rows = [
+        [f"{levels['input_a'][k] * 1e6:.4g}", number(levels["injection_a"][k] * 1e9, 4), number(levels["coupling_a"][k] * 1e9, 4),
+         number(levels["static_error_a"][k] * 1e9, 4),
+         number(levels["conductance_a"][k] * 1e9, 3), number(levels["output_error_a"][k] * 1e9, 4),
+         f"{levels['coarse_gm_s'][k] * 1e3:.4g}", f"{levels['fine_gm_s'][k] * 1e3:.4g}"]
+        for k in range(len(levels["input_a"]))
+    ]
+    lines += table(["Input (uA)", "Injection (nA)", "Hold coupling (nA)", "Whole cell (nA)", "Conductance (nA)", "Read, gates held (nA)", "g_m coarse (mS)", "g_m fine (mS)"],
+                   rows, [12, 12, 12, 12, 12, 14, 12, 12])
+    return "\n".join(lines) + "\n"
+
+
+def main(root, out, record):
+    result = budget(root)
+    Path(out).write_text(document(result))
+    Path(record).write_text(json.dumps(result, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main(*sys.argv[1:4])
+    except (MeasurementError, TypeError, OSError) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        sys.exit(1)

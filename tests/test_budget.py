@@ -1,0 +1,244 @@
+import json
+
+import numpy as np
+import pytest
+
+from figures import MeasurementError, budget
+from figures.thd import thd_dbc
+from figures.waves import read
+from synthetic import DELAY, EDGE, PERIOD, VDD, record
+
+LEVELS = np.linspace(50e-6, 150e-6, 11)
+n = np.arange(64)
+
+
+def tone(harmonic, amplitude, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * harmonic * 7 * n / 64 + phase * harmonic)
+
+
+# Run logs
+
+def conductance_log(errors_na, output_na, p2_sample=0.0, levels=LEVELS):
+    lines = []
+    for level, error, output in zip(levels, errors_na, output_na):
+        lines.append(f"sample {level * 1e6:g} {level * 1e6 - 6:g} 0.63 0.63 0.63 1.8 {p2_sample:g}")
+        lines.append(f"read {level * 1e6:g} 0.64 0.648 {output:g} 0 1.8")
+        lines.append(f"forced {level * 1e6:g} 0.63 0.64 0.0007 0.0007 {error:g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_conductance_records_by_level():
+    errors, outputs = np.linspace(0.2, -0.7, 11), np.linspace(-30, -230, 11)
+    inputs, conductance, output = budget.conductance_records(conductance_log(errors, outputs), VDD)
+    assert inputs[0] == pytest.approx(44e-6)
+    assert conductance[-1] == pytest.approx(-0.7e-9)
+    assert output[0] == pytest.approx(-30e-9)
+
+
+@pytest.mark.parametrize(
+    "text, says",
+    [
+        (conductance_log(np.zeros(11), np.zeros(11), p2_sample=1.8), "p2 while sampling"),
+        (conductance_log(np.zeros(10), np.zeros(10), levels=LEVELS[:10]), "10 levels"),
+        (conductance_log(np.zeros(11), np.zeros(11), levels=LEVELS[::-1]), "rising"),
+        (conductance_log(np.zeros(11), np.zeros(11)).replace("forced 150 ", "forced 150 x "), "numbers"),
+        (conductance_log(np.zeros(11), np.zeros(11)).replace("forced 150 0.63", "forced 150 abc"), "non-number"),
+        (conductance_log(np.zeros(11), np.zeros(11)).replace("forced", "other"), "no 'forced' line"),
+        ("", "no 'sample' line"),
+    ],
+)
+def test_garbled_conductance_logs_fail(text, says):
+    with pytest.raises(MeasurementError, match=says):
+        budget.conductance_records(text, VDD)
+
+
+def gm_log(coarse=2.0, fine=0.5, p1c=0.0):
+    return "".join(f"gm {level * 1e6:g} {level * 1e6 - 6:g} {coarse:g} {fine:g} {p1c:g}\n" for level in LEVELS)
+
+
+def test_transconductances_and_their_guards():
+    _, coarse, fine = budget.transconductances(gm_log(), VDD)
+    assert coarse[0] == pytest.approx(2e-3) and fine[0] == pytest.approx(0.5e-3)
+    with pytest.raises(MeasurementError, match="not positive"):
+        budget.transconductances(gm_log(fine=-0.5), VDD)
+    with pytest.raises(MeasurementError, match="p1c"):
+        budget.transconductances(gm_log(p1c=1.8), VDD)
+
+
+# Gate steps on a staircase
+
+def staircase(path, coarse_steps, fine_steps, coarse_drift=None):
+    """A staircase record as the injection run writes it, with p1c and the two gates.
+
+    Sample k's coarse gate steps by coarse_steps[k] as p1c falls and its fine gate by
+    fine_steps[k] as p1 falls, and the coarse gate drifts by coarse_drift[k] before the read. Both gates start each period from a level that follows the input.
+    """
+    inputs = np.concatenate([[85e-6, 50e-6, 50e-6, 50e-6, 50e-6], np.repeat(LEVELS, 3)])
+    record(path, inputs, inputs + 20e-9)
+    wave = read(path)
+    count = len(inputs)
+    drift = np.zeros(count) if coarse_drift is None else coarse_drift
+    starts = np.arange(count + 1) * PERIOD
+    p1c, gc, gf, breaks = [(0.0, 0.0)], [(0.0, 0.6)], [(0.0, 0.6)], []
+    for k in range(count):
+        start, level = starts[k], 0.6 + inputs[k] * 500
+        rise, fall, sample = start + DELAY + 1e-9, start + PERIOD / 2, start + PERIOD / 2 + DELAY
+        p1c += [(rise, 0.0), (rise + EDGE, VDD), (fall, VDD), (fall + EDGE, 0.0)]
+        gc += [(rise, gc[-1][1]), (rise + EDGE, level), (fall, level), (fall + EDGE, level + coarse_steps[k]),
+               (sample + 5e-9, level + coarse_steps[k]), (sample + 6e-9, level + coarse_steps[k] + drift[k])]
+        gf += [(rise, gf[-1][1]), (rise + EDGE, level), (sample, level), (sample + 0.2e-9, level + fine_steps[k])]
+        breaks += [rise, rise + EDGE, fall, fall + EDGE, sample, sample + 0.2e-9, sample + 5e-9, sample + 6e-9]
+    times = np.unique(np.round(np.concatenate([wave["time"], breaks]), 13))
+    times = times[times <= wave["time"][-1]]
+    columns = {name: np.interp(times, wave["time"], wave[name]) for name in ("v(clk)", "v(xdut.p1)", "i(vin)", "i(vout)")}
+    for name, points in (("v(xdut.p1c)", p1c), ("v(xdut.xcore.gc)", gc), ("v(xdut.xcore.gf)", gf)):
+        t, v = np.array(points).T
+        columns[name] = np.interp(times, t, v)
+    with open(path, "w") as out:
+        out.write(" time " + " ".join(columns) + "\n")
+        for row in zip(times, *columns.values()):
+            out.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return inputs
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gate_steps_of_each_level(tmp_path, reverse):
+    # Unequal steps along the staircase, growing or shrinking, with the first two samples of each level off
+    shape = np.linspace(1, 2, 11)[::-1] if reverse else np.linspace(1, 2, 11)
+    coarse = np.concatenate([np.full(5, 9e-3), np.repeat(shape * 2e-3, 3)])
+    fine = np.concatenate([np.full(5, 9e-3), np.repeat(-shape * 6e-3, 3)])
+    coarse[5::3] = fine[5::3] = 9e-3
+    drift = np.concatenate([np.zeros(5), np.repeat(shape * 0.1e-3, 3)])
+    staircase(tmp_path / "budget_injection.dat", coarse, fine, drift)
+    inputs, error, (coarse_step, fine_step), reading = budget.gate_steps(read(tmp_path / "budget_injection.dat"), VDD)
+    assert inputs == pytest.approx(LEVELS, abs=1e-9)
+    assert error == pytest.approx(np.full(11, 20e-9), abs=1e-11)
+    assert coarse_step == pytest.approx(shape * 2e-3, abs=1e-6)
+    assert fine_step == pytest.approx(-shape * 6e-3, abs=1e-6)
+    assert reading[0] == pytest.approx(shape * 0.1e-3, abs=1e-8)
+    assert reading[1] == pytest.approx(np.full(11, 0.0), abs=1e-9)
+
+    # 2 mS coarse against 0.5 mS fine, and a 6 mV fine step against 2 mV coarse: 4 uA less 3 uA
+    error = budget.injection_error(coarse_step, fine_step, np.full(11, 2e-3), np.full(11, 0.5e-3))
+    assert error == pytest.approx(shape * 1e-6, rel=1e-3)
+
+
+def test_gate_steps_need_p1c(tmp_path):
+    inputs = np.concatenate([[85e-6, 50e-6, 50e-6, 50e-6, 50e-6], np.repeat(LEVELS, 3)])
+    record(tmp_path / "budget_injection.dat", inputs, inputs)
+    with pytest.raises(MeasurementError, match="p1c"):
+        budget.gate_steps(read(tmp_path / "budget_injection.dat"), VDD)
+
+
+def test_injection_error_needs_equal_records():
+    with pytest.raises(MeasurementError, match="one length"):
+        budget.injection_error(np.zeros(11), np.zeros(10), np.zeros(11), np.zeros(11))
+
+
+# Static curves
+
+def test_curve_follows_a_cubic_and_stays_in_its_levels():
+    inputs = LEVELS - 6e-6
+    errors = 1e-9 + 2e-3 * (inputs - 94e-6) ** 2 * 1e3 - 1e4 * (inputs - 94e-6) ** 3
+    curve = budget.Curve(inputs, errors, "test")
+    assert curve(np.array([70e-6, 120e-6])) == pytest.approx(
+        1e-9 + 2 * (np.array([-24e-6, 26e-6])) ** 2 - 1e4 * np.array([-24e-6, 26e-6]) ** 3, rel=1e-6)
+    with pytest.raises(MeasurementError, match="outside its levels"):
+        curve(np.array([30e-6]))
+    with pytest.raises(MeasurementError, match="levels of input"):
+        budget.Curve(inputs[:6], errors[:6], "test")
+    with pytest.raises(MeasurementError, match="do not rise"):
+        budget.Curve(inputs[::-1], errors, "test")
+
+
+# Settling
+
+def test_settling_is_the_nominal_error_less_the_stretched_one():
+    inputs = 100e-6 + tone(1, 25e-6)
+    nominal = (inputs, inputs + 50e-9 + tone(2, 30e-9))
+    stretched = (inputs + 1e-6, inputs + 1e-6 + 50e-9)
+    assert budget.settling_errors(nominal, stretched) == pytest.approx(tone(2, 30e-9), abs=1e-15)
+    with pytest.raises(MeasurementError, match="do not line up"):
+        budget.settling_errors(nominal, (np.roll(inputs, 1), np.roll(inputs, 1)))
+    with pytest.raises(MeasurementError, match="one length"):
+        budget.settling_errors(nominal, (inputs[:63], inputs[:63]))
+
+
+# Distortion
+
+def test_shares_add_harmonic_by_harmonic():
+    held = 100e-6 + tone(1, 25e-6)
+    fundamental, _ = budget.phasors(held)
+    _, first = budget.phasors(tone(2, 25e-9))
+    _, opposite = budget.phasors(-tone(2, 25e-9))
+    _, other = budget.phasors(tone(3, 25e-9))
+    assert budget.dbc(first, fundamental) == pytest.approx(-60, abs=0.01)
+    assert budget.dbc(first, fundamental) == pytest.approx(thd_dbc(held + tone(2, 25e-9)), abs=0.01)
+    assert budget.dbc(first + first, fundamental) == pytest.approx(-60 + 20 * np.log10(2), abs=0.01)
+    assert budget.dbc(first + other, fundamental) == pytest.approx(-60 + 10 * np.log10(2), abs=0.01)
+    assert budget.dbc(first + opposite, fundamental) == -np.inf
+
+
+def test_noise_in_the_harmonic_bins():
+    # 100 nA rms against 25 uA puts sigma^2 / (2 A^2) into the eight bins of 64 samples
+    assert budget.noise_ratio(100e-9, 25e-6) == pytest.approx(8e-6)
+    generator = np.random.default_rng(7)
+    fundamental, _ = budget.phasors(tone(1, 25e-6))
+    ratios = [10 ** (budget.dbc(budget.phasors(tone(1, 25e-6) + generator.normal(0, 100e-9, 64))[1], fundamental) / 10) for _ in range(400)]
+    assert np.mean(ratios) == pytest.approx(8e-6, rel=0.1)
+    with pytest.raises(MeasurementError, match="no ratio"):
+        budget.noise_ratio(100e-9, 0.0)
+
+
+def test_phasors_reject_a_short_or_broken_record():
+    with pytest.raises(MeasurementError, match="63 finite"):
+        budget.phasors(tone(1, 1.0)[:63])
+    with pytest.raises(MeasurementError, match="finite"):
+        budget.phasors(np.where(n == 5, np.nan, tone(1, 1.0)))
+
+
+# Run folders and the document
+
+def test_run_folder_conditions_and_commit(tmp_path):
+    with pytest.raises(MeasurementError, match="0 runs of thd"):
+        budget.run_folder(tmp_path, "thd")
+    folder = tmp_path / "thd" / "spec" / "thd" / "tt"
+    folder.mkdir(parents=True)
+    assert budget.run_folder(tmp_path, "thd") == folder
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param vdd=1.8\n")
+    assert budget.conditions(folder) == ("tt", 1.8, 27.0)
+    (folder / "run.sp").write_text("* a deck\n")
+    with pytest.raises(MeasurementError, match="does not say"):
+        budget.conditions(folder)
+    (tmp_path / "thd" / "spec" / "thd" / "ss_cold").mkdir()
+    with pytest.raises(MeasurementError, match="2 runs"):
+        budget.run_folder(tmp_path, "thd")
+    with pytest.raises(MeasurementError, match="commit is unknown"):
+        budget.run_commit(tmp_path, "thd")
+    (tmp_path / "thd.commit").write_text("ceb9fe6-dirty\n")
+    assert budget.run_commit(tmp_path, "thd") == "ceb9fe6-dirty"
+    (tmp_path / "thd.commit").write_text("fatal: not a git repository\n")
+    with pytest.raises(MeasurementError, match="not a commit"):
+        budget.run_commit(tmp_path, "thd")
+
+
+def result():
+    shares = {"coupling": -85.0, "injection": -70.0, "conductance": -120.0, "settling": -75.0, "noise": -55.0, "read": -80.0, "input": -90.0,
+              "sum": -68.0, "power_sum": -68.5, "with_noise": -54.8, "whole": -67.9}
+    return {
+        "corner": "tt", "vdd": 1.8, "temperatures": {bench: 27.0 for bench in budget.RUNS}, "commit": "abc1234",
+        "amplitude_a": 24.8e-6, "offset_input_a": 93.4e-6, "noise_rms_a": 60e-9,
+        "distortion_dbc": shares, "harmonics_a": {name: 24.8e-6 * 10 ** (value / 20) for name, value in shares.items()},
+        "offset_a": {"coupling": 10e-9, "injection": 500e-9, "conductance": -0.2e-9, "settling": 3e-9, "noise": 0.0, "read": -117e-9, "sum": 385.8e-9, "whole": 390e-9},
+        "function_a": {"mean": 380e-9, "predicted_mean": 370e-9, "worst": 950e-9, "predicted_worst": 600e-9},
+        "levels": {key: [1e-6 * k for k in range(11)] for key in ("input_a", "injection_a", "coupling_a", "static_error_a", "conductance_a", "output_error_a", "coarse_gm_s", "fine_gm_s")},
+    }
+
+
+def test_document_names_its_generator_runs_and_figures():
+    text = budget.document(result())
+    assert "generated by ``figures/budget.py``" in text and "commit abc1234" in text
+    for bench in budget.RUNS:
+        assert f"``{bench}``" in text
+    assert "-67.9" in text and "385.8" in text and "-54.8" in text
+    json.dumps(result())
