@@ -15,71 +15,101 @@ isense 0 sense pwl(0 50u 1.1u 50u {1.1u+tstep} 60u 1.4u 60u {1.4u+tstep} 70u 1.7
 xdut vdd 0 iref in out clk pacsi
 
 * Bench-only forcing for the operating points after the transient, each 1e15 Ohm until used.
-* 1 Ohm on clk holds the sampling state, 1 Ohm on p1c lets the fine memory sample alone,
-* and the coarse gate is then tied through 1 Ohm to its level with both switches closed.
-vclk_high clk_high 0 dc {vdd}
-rclk_high clk_high clk 1e15 noisy=0
-vp1c_force p1c_force 0 dc 0
-rp1c_force p1c_force xdut.p1c 1e15 noisy=0
+* The gates are tied through 1 Ohm to levels read from the transient. 1 Ohm on p2 and on p2b
+* opens S_out and S_in, so sum meets only J, the cascode and open switches, and 1 Ohm sets it.
 vgc_force gc_force 0 dc 0
 rgc_force gc_force xdut.xcore.gc 1e15 noisy=0
+vgf_force gf_force 0 dc 0
+rgf_force gf_force xdut.xcore.gf 1e15 noisy=0
+vp2_force p2_force 0 dc 0
+rp2_force p2_force xdut.p2 1e15 noisy=0
+rp2b_force p2_force xdut.p2b 1e15 noisy=0
+vsum_force sum_force 0 dc 0
+rsum_force sum_force xdut.xcore.sum 1e15 noisy=0
 
-* Values carried from one analysis to the next, since each starts a new plot
-vkeep_gm keep_gm 0 dc 0
-rkeep_gm keep_gm 0 1e12 noisy=0
-vkeep_gain keep_gain 0 dc 0
-rkeep_gain keep_gain 0 1e12 noisy=0
-vkeep_input keep_input 0 dc 0
-rkeep_input keep_input 0 1e12 noisy=0
-vkeep_p1c keep_p1c 0 dc 0
-rkeep_p1c keep_p1c 0 1e12 noisy=0
+* Values carried from one operating point to the next, since each starts a new plot
+vkeep_memory keep_memory 0 dc 0
+rkeep_memory keep_memory 0 1e12 noisy=0
+vkeep_injection keep_injection 0 dc 0
+rkeep_injection keep_injection 0 1e12 noisy=0
 
-* After the transient, one line a level, "gm LEVEL_UA INPUT_UA GM_COARSE_MS GM_FINE_MS P1C_FINE".
-* Each transconductance is the input current's change over its gate's, from tf, both closed
-* for the sum of the two and with the fine memory alone for the fine one.
+* After the transient, one line a level, "injection LEVEL_UA INPUT_UA GC_STEP_MV GF_STEP_MV
+* ERROR_NA COUPLING_NA P1 P2 P2B". Each gate is read 1 ns before p1c starts to fall, 0.5 ns
+* after p1 falls and at the read instant of the last sample of the level. ERROR_NA is the memory
+* current with the gates at their levels after the p1 fall less that with them at their levels
+* before, with sum at its sampling voltage, so the memory's own curvature is kept. COUPLING_NA
+* is the same from the p1 fall to the read instant.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) i(vin) i(vout)
+save v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) v(xdut.xcore.sum) i(vin) i(vout)
 tran 0.1n 4.16u 0 0.2n
 wrdata budget_injection.dat v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) i(vin) i(vout)
-
+set transient = $curplot
+let high_level = 0.9 * vecmax(v(clk))
+let half_level = 0.5 * vecmax(v(clk))
 save all
-alter rclk_high = 1
-foreach level 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 110e-6 120e-6 130e-6 140e-6 150e-6
-  alter isense dc = $level
-  alter rp1c_force = 1e15
-  alter rgc_force = 1e15
 
-  * Both switches closed
-  op
-  let gc_level = v(xdut.xcore.gc)
-  alter vgc_force dc = gc_level
-  tf i(vin) isense
-  let current_gain = transfer_function
-  alter vkeep_gain dc = current_gain
-  tf v(xdut.xcore.gf) isense
-  let gm_both = @vkeep_gain[dc] / transfer_function
-  alter vkeep_gm dc = gm_both
+alter rgc_force = 1
+alter rgf_force = 1
+alter rp2_force = 1
+alter rp2b_force = 1
+alter rsum_force = 1
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  setplot $transient
 
-  * Fine memory alone, coarse gate held
-  alter rgc_force = 1
-  alter rp1c_force = 1
+  * Instants of the last sample of level k, in clk period 10 + 3k
+  let start = (10 + 3 * $k) * 100e-9 + 25e-9
+  meas tran p1c_fall when v(xdut.p1c)=$&high_level fall=1 td=$&start
+  meas tran p1_fall when v(xdut.p1)=$&half_level fall=1 td=$&start
+  meas tran clk_fall when v(clk)=$&half_level fall=1 td=$&start
+  let opened = p1_fall + 0.5e-9
+  meas tran clk_rise when v(clk)=$&half_level rise=1 td=$&opened
+  let closed = p1c_fall - 1e-9
+  let reading = clk_rise + p1_fall - clk_fall
+  let sampled = p1_fall - 2e-9
+  meas tran gc_closed find v(xdut.xcore.gc) at=$&closed
+  meas tran gf_closed find v(xdut.xcore.gf) at=$&closed
+  meas tran sum_closed find v(xdut.xcore.sum) at=$&closed
+  meas tran gc_opened find v(xdut.xcore.gc) at=$&opened
+  meas tran gf_opened find v(xdut.xcore.gf) at=$&opened
+  meas tran gc_read find v(xdut.xcore.gc) at=$&reading
+  meas tran gf_read find v(xdut.xcore.gf) at=$&reading
+  meas tran input_sampled find i(vin) at=$&sampled
+  let level = 50e-6 + 10e-6 * $k
+  let level_ua = level * 1e6
+  let input_ua = input_sampled * 1e6
+  let gc_step_mv = (gc_opened - gc_closed) * 1e3
+  let gf_step_mv = (gf_opened - gf_closed) * 1e3
+  alter isense dc = level
+  alter vsum_force dc = sum_closed
+  alter vgc_force dc = gc_closed
+  alter vgf_force dc = gf_closed
   op
-  let input_a = i(vin)
-  alter vkeep_input dc = input_a
-  let p1c_fine = v(xdut.p1c)
-  alter vkeep_p1c dc = p1c_fine
-  tf i(vin) isense
-  let current_gain = transfer_function
-  alter vkeep_gain dc = current_gain
-  tf v(xdut.xcore.gf) isense
-  let gm_fine_ms = @vkeep_gain[dc] / transfer_function * 1e3
-  let input_ua = @vkeep_input[dc] * 1e6
-  let p1c_fine = @vkeep_p1c[dc]
-  let gm_coarse_ms = @vkeep_gm[dc] * 1e3 - gm_fine_ms
-  let level_ua = $level * 1e6
-  echo "gm $&level_ua $&input_ua $&gm_coarse_ms $&gm_fine_ms $&p1c_fine"
+  let memory_a = -i(vsum_force)
+  alter vkeep_memory dc = memory_a
+
+  setplot $transient
+  alter vgc_force dc = gc_opened
+  alter vgf_force dc = gf_opened
+  op
+  let memory_a = -i(vsum_force)
+  alter vkeep_injection dc = memory_a
+
+  setplot $transient
+  alter vgc_force dc = gc_read
+  alter vgf_force dc = gf_read
+  op
+  let error_na = (@vkeep_injection[dc] - @vkeep_memory[dc]) * 1e9
+  let coupling_na = (-i(vsum_force) - @vkeep_injection[dc]) * 1e9
+  let p1_level = v(xdut.p1)
+  let p2_level = v(xdut.p2)
+  let p2b_level = v(xdut.p2b)
+  let level_ua = {$transient}.level_ua
+  let input_ua = {$transient}.input_ua
+  let gc_step_mv = {$transient}.gc_step_mv
+  let gf_step_mv = {$transient}.gf_step_mv
+  echo "injection $&level_ua $&input_ua $&gc_step_mv $&gf_step_mv $&error_na $&coupling_na $&p1_level $&p2_level $&p2b_level"
 end
 .endc
 .end

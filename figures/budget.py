@@ -33,6 +33,9 @@ GATE_DELAY = 0.5e-9
 # delay from the clk fall to the p1 fall, so its inputs differ by up to about 2 uA
 INPUT_MATCH = 3e-6
 
+# The deck's gate steps and those read from its record may differ by the deck's 6-digit instants
+GATE_MATCH = 0.05e-3
+
 # A static curve may be read this far outside its levels
 REACH = 2e-6
 
@@ -96,14 +99,14 @@ def conductance_records(text, vdd):
     return sample[:, 1] * 1e-6, forced[:, 5] * 1e-9, held[:, 3] * 1e-9
 
 
-def transconductances(text, vdd):
-    """(input, g_m of the coarse memory, g_m of the fine memory) by level, in amperes and siemens."""
-    table = log_rows(text, "gm", 5)
-    levels_of([table], "injection run's gm")
-    if np.any(table[:, 2:4] <= 0):
-        raise MeasurementError("a memory transconductance is not positive")
-    low(table[:, 4], vdd, "p1c with the fine memory alone")
-    return table[:, 1] * 1e-6, table[:, 2] * 1e-3, table[:, 3] * 1e-3
+def injection_records(text, vdd):
+    """(input, coarse step, fine step, injection error, hold coupling error) by level, in A and V."""
+    table = log_rows(text, "injection", 9)
+    levels_of([table], "injection run")
+    low(table[:, 6], vdd, "p1 on the forced operating points")
+    low(table[:, 7], vdd, "forced p2")
+    low(table[:, 8], vdd, "forced p2b")
+    return table[:, 1] * 1e-6, table[:, 2] * 1e-3, table[:, 3] * 1e-3, table[:, 4] * 1e-9, table[:, 5] * 1e-9
 
 
 def gate_steps(wave, vdd):
@@ -140,12 +143,12 @@ def gate_steps(wave, vdd):
     return inputs, held - inputs, sampling, reading
 
 
-def injection_error(coarse_step, fine_step, coarse_gm, fine_gm):
-    """Change of the memory current from the gates' steps, in amperes."""
-    parts = [np.asarray(part, float) for part in (coarse_step, fine_step, coarse_gm, fine_gm)]
-    if len({part.shape for part in parts}) != 1:
-        raise MeasurementError("the gate steps and transconductances are not of one length")
-    return parts[2] * parts[0] + parts[3] * parts[1]
+def same_steps(logged_steps, recorded_steps, tolerance=GATE_MATCH):
+    """Fails unless the gate steps that the deck measured match those of its own record."""
+    for logged, recorded, gate in zip(logged_steps, recorded_steps, ("gc", "gf")):
+        logged, recorded = np.asarray(logged, float), np.asarray(recorded, float)
+        if logged.shape != recorded.shape or np.max(np.abs(logged - recorded)) > tolerance:
+            raise MeasurementError(f"the steps of {gate} that the injection run logs differ from those of its record by more than {tolerance * 1e3:g} mV")
 
 
 class Curve:
@@ -299,12 +302,11 @@ def budget(root):
     text = (folders["budget_conductance"] / "run.log").read_text(errors="replace")
     read_inputs, conductance, output_error = conductance_records(text, vdd)
     text = (folders["budget_injection"] / "run.log").read_text(errors="replace")
-    gm_inputs, coarse_gm, fine_gm = transconductances(text, vdd)
-    step_inputs, static_error, sampling, reading = gate_steps(read(folders["budget_injection"] / "budget_injection.dat"), vdd)
-    if np.max(np.abs(step_inputs - gm_inputs)) > 1e-6:
-        raise MeasurementError("the staircase's levels and those of its operating points differ by more than 1 uA")
-    injection = injection_error(*sampling, coarse_gm, fine_gm)
-    coupling = injection_error(*reading, coarse_gm, fine_gm)
+    logged_inputs, coarse_step, fine_step, injection, coupling = injection_records(text, vdd)
+    step_inputs, static_error, sampling, _ = gate_steps(read(folders["budget_injection"] / "budget_injection.dat"), vdd)
+    if np.max(np.abs(step_inputs - logged_inputs)) > 0.1e-6:
+        raise MeasurementError("the staircase's inputs in the injection run's log and record differ by more than 0.1 uA")
+    same_steps((coarse_step, fine_step), sampling)
     curves = {
         "injection": Curve(step_inputs, injection, "injection"),
         "coupling": Curve(step_inputs, coupling, "hold coupling"),
@@ -376,8 +378,8 @@ def budget(root):
             "static_error_a": list(static_error),
             "conductance_a": list(conductance),
             "output_error_a": list(output_error),
-            "coarse_gm_s": list(coarse_gm),
-            "fine_gm_s": list(fine_gm),
+            "coarse_step_v": list(coarse_step),
+            "fine_step_v": list(fine_step),
         },
     }
 
@@ -424,16 +426,17 @@ def document(result, generator="figures/budget.py"):
         "The core is drawn and extracted, and the output mirror and the phase generator are schematics.",
         "",
         "We split the two errors that the whole cell shows at typical, its distortion and its offset, among the four mechanisms "
-        "of a switched-current memory. Each share comes from a run that isolates it. Injection is the memory current that the held gates' steps "
-        "carry, from an 11-level staircase in which each gate is read with both switches closed and again just after p1 falls, "
-        "times each memory's transconductance from a small-signal transfer function at the same level. Output conductance is the change of the "
+        "of a switched-current memory. Each share comes from a run that isolates it. Injection is the change of the memory current that the held gates' steps "
+        "make, from an 11-level staircase in which each gate is read with both switches closed and again just after p1 falls. "
+        "The memory current is taken from operating points with the gates tied to each pair of levels, S_in and S_out forced open and ``sum`` forced "
+        "through 1 Ohm to its sampling voltage, so the memory's curvature over the fine gate's 20 mV step is kept. Output conductance is the change of the "
         "memory current between the voltage of ``sum`` on sampling and on the read, with the gates held at their sampled levels, S_in and S_out "
         "forced open and ``sum`` forced through 1 Ohm. Settling is the held-minus-input error of the THD bench at 10 MS/s less that of the same "
         "sine with every clock period and the sine stretched fourfold, sample by sample. Noise is the noise bench's estimate, sampled and read "
         f"parts together, at {temperatures['noise']:g} C.",
         "",
         "Three lines lie outside the four mechanisms. Hold coupling is the drift of the held gates between the p1 fall and the read "
-        "instant, as ``sum`` and ``drain`` move to their read voltages, times the same transconductances. "
+        "instant, as ``sum`` and ``drain`` move to their read voltages, taken in the same way. "
         "The read path is the rest of the output error of a read with the gates held, "
         "mostly the output mirror's gain error. The input node is the distortion of the current that actually enters ``in`` from the "
         "sense mirror's 100 kOhm, which the THD of the held samples includes and a held-minus-input error does not.",
@@ -485,7 +488,7 @@ def document(result, generator="figures/budget.py"):
         "------",
         "",
         "The staircase's levels, with the injection and hold coupling shares, the whole cell's held-minus-input error at each level, the output conductance share "
-        "and the output error of a read with the gates held.",
+        "the output error of a read with the gates held, and the gates' steps as their switches open.",
         "",
     ]
     levels = result["levels"]
@@ -493,10 +496,10 @@ def document(result, generator="figures/budget.py"):
         [f"{levels['input_a'][k] * 1e6:.4g}", number(levels["injection_a"][k] * 1e9, 4), number(levels["coupling_a"][k] * 1e9, 4),
          number(levels["static_error_a"][k] * 1e9, 4),
          number(levels["conductance_a"][k] * 1e9, 3), number(levels["output_error_a"][k] * 1e9, 4),
-         f"{levels['coarse_gm_s'][k] * 1e3:.4g}", f"{levels['fine_gm_s'][k] * 1e3:.4g}"]
+         f"{levels['coarse_step_v'][k] * 1e3:.4g}", f"{levels['fine_step_v'][k] * 1e3:.4g}"]
         for k in range(len(levels["input_a"]))
     ]
-    lines += table(["Input (uA)", "Injection (nA)", "Hold coupling (nA)", "Whole cell (nA)", "Conductance (nA)", "Read, gates held (nA)", "g_m coarse (mS)", "g_m fine (mS)"],
+    lines += table(["Input (uA)", "Injection (nA)", "Hold coupling (nA)", "Whole cell (nA)", "Conductance (nA)", "Read, gates held (nA)", "gc step (mV)", "gf step (mV)"],
                    rows, [12, 12, 12, 12, 12, 14, 12, 12])
     return "\n".join(lines) + "\n"
 

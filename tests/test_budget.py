@@ -52,17 +52,22 @@ def test_garbled_conductance_logs_fail(text, says):
         budget.conductance_records(text, VDD)
 
 
-def gm_log(coarse=2.0, fine=0.5, p1c=0.0):
-    return "".join(f"gm {level * 1e6:g} {level * 1e6 - 6:g} {coarse:g} {fine:g} {p1c:g}\n" for level in LEVELS)
+def injection_log(errors_na, p2b=0.0):
+    return "".join(f"injection {level * 1e6:g} {level * 1e6 - 6:g} -5.9 18.6 {error:g} 300 0 0.0007 {p2b:g}\n"
+                   for level, error in zip(LEVELS, errors_na))
 
 
-def test_transconductances_and_their_guards():
-    _, coarse, fine = budget.transconductances(gm_log(), VDD)
-    assert coarse[0] == pytest.approx(2e-3) and fine[0] == pytest.approx(0.5e-3)
-    with pytest.raises(MeasurementError, match="not positive"):
-        budget.transconductances(gm_log(fine=-0.5), VDD)
-    with pytest.raises(MeasurementError, match="p1c"):
-        budget.transconductances(gm_log(p1c=1.8), VDD)
+def test_injection_records_and_their_guards():
+    errors = np.linspace(-1700, -1800, 11)
+    inputs, coarse, fine, injection, coupling = budget.injection_records(injection_log(errors), VDD)
+    assert inputs[0] == pytest.approx(44e-6)
+    assert coarse[0] == pytest.approx(-5.9e-3) and fine[-1] == pytest.approx(18.6e-3)
+    assert injection == pytest.approx(errors * 1e-9)
+    assert coupling == pytest.approx(np.full(11, 300e-9))
+    with pytest.raises(MeasurementError, match="forced p2b"):
+        budget.injection_records(injection_log(errors, p2b=1.8), VDD)
+    with pytest.raises(MeasurementError, match="not 9"):
+        budget.injection_records(injection_log(errors).replace(" 300 ", " "), VDD)
 
 
 # Gate steps on a staircase
@@ -118,9 +123,9 @@ def test_gate_steps_of_each_level(tmp_path, reverse):
     assert reading[0] == pytest.approx(shape * 0.1e-3, abs=1e-8)
     assert reading[1] == pytest.approx(np.full(11, 0.0), abs=1e-9)
 
-    # 2 mS coarse against 0.5 mS fine, and a 6 mV fine step against 2 mV coarse: 4 uA less 3 uA
-    error = budget.injection_error(coarse_step, fine_step, np.full(11, 2e-3), np.full(11, 0.5e-3))
-    assert error == pytest.approx(shape * 1e-6, rel=1e-3)
+    budget.same_steps((shape * 2e-3, -shape * 6e-3), (coarse_step, fine_step))
+    with pytest.raises(MeasurementError, match="steps of gf"):
+        budget.same_steps((shape * 2e-3, shape * 6e-3), (coarse_step, fine_step))
 
 
 def test_gate_steps_need_p1c(tmp_path):
@@ -128,11 +133,6 @@ def test_gate_steps_need_p1c(tmp_path):
     record(tmp_path / "budget_injection.dat", inputs, inputs)
     with pytest.raises(MeasurementError, match="p1c"):
         budget.gate_steps(read(tmp_path / "budget_injection.dat"), VDD)
-
-
-def test_injection_error_needs_equal_records():
-    with pytest.raises(MeasurementError, match="one length"):
-        budget.injection_error(np.zeros(11), np.zeros(10), np.zeros(11), np.zeros(11))
 
 
 # Static curves
@@ -231,7 +231,7 @@ def result():
         "distortion_dbc": shares, "harmonics_a": {name: 24.8e-6 * 10 ** (value / 20) for name, value in shares.items()},
         "offset_a": {"coupling": 10e-9, "injection": 500e-9, "conductance": -0.2e-9, "settling": 3e-9, "noise": 0.0, "read": -117e-9, "sum": 385.8e-9, "whole": 390e-9},
         "function_a": {"mean": 380e-9, "predicted_mean": 370e-9, "worst": 950e-9, "predicted_worst": 600e-9},
-        "levels": {key: [1e-6 * k for k in range(11)] for key in ("input_a", "injection_a", "coupling_a", "static_error_a", "conductance_a", "output_error_a", "coarse_gm_s", "fine_gm_s")},
+        "levels": {key: [1e-6 * k for k in range(11)] for key in ("input_a", "injection_a", "coupling_a", "static_error_a", "conductance_a", "output_error_a", "coarse_step_v", "fine_step_v")},
     }
 
 

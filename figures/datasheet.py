@@ -1,0 +1,476 @@
+"""Writes doc/datasheet.rst and its plots from the sign-off runs, the error budget and the model's records."""
+
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from figures import MeasurementError, noise
+from figures.held import pairs, settled_pairs
+from figures.post_function import STARTUP_PERIODS
+from figures.post_noise import LOAD_CAPACITANCE, logged
+from figures.waves import read
+
+CONFIGURATIONS = ("pacsi", "pacsi_core")
+MODEL_RECORDS = {
+    "thd_amplitude": ("amplitude_ua", "thd_dbc"),
+    "thd_frequency": ("frequency_hz", "thd_dbc"),
+    "spectrum_1024": ("frequency_hz", "level_dbc"),
+}
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+GENERATOR = "figures/datasheet.py"
+PICTURE = (5, 3)
+DPI = 80
+
+PINS = [
+    ("vdd", "supply", "1.71 to 1.89 V"),
+    ("vss", "ground", ""),
+    ("iref", "input", "reference current of 10 uA, sourced into the pin"),
+    ("in", "input", "sensed phase current, 100 uA plus or minus 50 uA sourced into the pin"),
+    ("out", "output", "held current, sourced into the comparator's input diode"),
+    ("clk", "input", "sampling clock, 10 MS/s, rail to rail"),
+]
+
+CONDITIONS = [
+    ("Supply", "1.71 to 1.89 V"),
+    ("Temperature", "-40 to 125 C"),
+    ("Input current", "100 uA plus or minus 50 uA"),
+    ("Input source", "the sense mirror, 100 kOhm in parallel with 0.5 pF"),
+    ("Reference current", "10 uA"),
+    ("Clock", "10 MS/s with 0.5 ns edges through 100 Ohm"),
+    ("Load", "a diode-connected nfet_01v8 of W = 10 um and L = 1 um with 0.5 pF"),
+]
+
+
+# Records
+
+def need(path, run):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing; {run}")
+    return path
+
+
+def model_record(folder, name):
+    """Columns of one of the model's records, each with its header line and two or more rows."""
+    columns = MODEL_RECORDS[name]
+    path = need(Path(folder) / f"{name}.csv", "run make model")
+    rows = list(csv.reader(path.read_text().splitlines()))
+    if not rows or [cell.strip() for cell in rows[0]] != list(columns):
+        raise MeasurementError(f"{path} does not start with the header {','.join(columns)}")
+    for row in rows[1:]:
+        if row and len(row) != len(columns):
+            raise MeasurementError(f"{path} holds a line of {len(row)} fields: {','.join(row)[:80]}")
+    try:
+        table = np.array([[float(cell) for cell in row] for row in rows[1:] if row], dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path} holds a line that is not {len(columns)} numbers") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(columns) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds fewer than two rows of {len(columns)} finite numbers")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: {columns[0]} does not rise")
+    return {column: table[:, k] for k, column in enumerate(columns)}
+
+
+def values(folder):
+    """Rows of spec/values.csv as (row, where, value, unit, netlist), value a float or None."""
+    path = need(Path(folder) / "spec" / "values.csv", f"run signoff run on its configuration")
+    rows = list(csv.reader(path.read_text().splitlines()))
+    if not rows or rows[0] != VALUE_COLUMNS:
+        raise MeasurementError(f"{path} does not start with the header {','.join(VALUE_COLUMNS)}")
+    found = []
+    for row in rows[1:]:
+        if len(row) != len(VALUE_COLUMNS):
+            raise MeasurementError(f"{path} holds a line of {len(row)} fields: {','.join(row)[:80]}")
+        try:
+            value = float(row[2]) if row[2] else None
+        except ValueError:
+            raise MeasurementError(f"{path}: {row[0]} at {row[1]} reads {row[2]}, not a number") from None
+        found.append((row[0], row[1], value, row[3], row[4]))
+    return found
+
+
+def statuses(folder, rows):
+    """Limit and status of each row by name, from spec/table.md, whose first column is the row's about."""
+    path = need(Path(folder) / "spec" / "table.md", "run signoff run on its configuration")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2 or not lines[0].startswith("| Row | Limit |") or not lines[0].rstrip().endswith("| Status |"):
+        raise MeasurementError(f"{path} is not the table of rows that signoff writes")
+    by_about = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if len(cells) != 8:
+            raise MeasurementError(f"{path} holds a line of {len(cells)} cells: {line[:80]}")
+        by_about[cells[0].replace("\\|", "|")] = (cells[1], cells[7])
+    found = {}
+    for row in rows:
+        about = row.get("about") or row["name"]
+        if about not in by_about:
+            raise MeasurementError(f"{path} has no line for the row {row['name']}")
+        found[row["name"]] = by_about[about]
+    return found
+
+
+def configuration(path):
+    """Rows and corners of a configuration with its included files."""
+    path = Path(path)
+    settings = tomllib.loads(need(path, "the configuration is missing").read_text())
+    rows, corners, benches = list(settings.get("spec", [])), list(settings.get("corner", [])), list(settings.get("bench", []))
+    if "include" in settings:
+        included = tomllib.loads(need(settings["include"], "the configuration's include is missing").read_text())
+        rows = list(included.get("spec", [])) + rows
+        corners = list(included.get("corner", [])) + corners
+        benches = list(included.get("bench", [])) + benches
+    if not rows or not corners:
+        raise MeasurementError(f"{path} and its include give no rows or no corners")
+    return {"rows": rows, "corners": corners, "benches": {bench["name"]: bench for bench in benches}}
+
+
+# The run and its commit
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def run_commit(folder, name, git=("git",)):
+    """The commit whose files the run of a configuration used, from its report's input hashes.
+
+    The run is stale, and this fails, when a file that it read has changed since. An input that
+    git tracks and that differs from HEAD marks the commit as dirty.
+    """
+    report = json.loads(need(Path(folder) / "report.json", f"run signoff run signoff/{name}.toml").read_text())
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise MeasurementError(f"{folder}/report.json lists no inputs, so its run can't be matched to a commit")
+    changed = [path for path, value in inputs.items() if not Path(path).is_file() or digest(path) != value]
+    if changed:
+        raise MeasurementError(f"the run in {folder} is stale, since {', '.join(sorted(changed)[:4])} changed; run signoff run signoff/{name}.toml")
+    head = subprocess.run([*git, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", head.stdout.strip()):
+        raise MeasurementError(f"git gives no commit: {head.stderr.strip()[:120]}")
+    tracked = [str(Path(path)) for path in inputs]
+    status = subprocess.run([*git, "status", "--porcelain", "--", *tracked], capture_output=True, text=True)
+    if status.returncode != 0:
+        raise MeasurementError(f"git status failed: {status.stderr.strip()[:120]}")
+    return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
+
+
+def file_commit(path, git=("git",)):
+    """The last commit of a committed record, or 'uncommitted'."""
+    done = subprocess.run([*git, "log", "-1", "--format=%h", "--", str(path)], capture_output=True, text=True)
+    dirty = subprocess.run([*git, "status", "--porcelain", "--", str(path)], capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip() or dirty.stdout.strip():
+        return "uncommitted"
+    return done.stdout.strip()
+
+
+# Rows
+
+def typical(found):
+    """The one value at the typical corner, or None."""
+    at_tt = [value for where, value in found if re.match(r"tt(\b|$)", where) and value is not None]
+    return at_tt[0] if len(at_tt) == 1 else None
+
+
+def source(run, name, row, netlist):
+    """Extracted core, schematic or model, from the bench's own run folder."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model"
+    if netlist == "layout":
+        return "extracted core"
+    folders = sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))
+    if not folders:
+        raise MeasurementError(f"the run of {name} holds no cells of bench {bench}, so the source of row {row['name']} is unknown")
+    text = folders[0].read_text(errors="replace")[:2000]
+    return "extracted core" if re.search(r"pacsi_core, extracted", text) else "schematic"
+
+
+def characteristics(runs, configurations):
+    """One line a row of every configuration: name, about, limit, least, typical, greatest, unit, status, source, run."""
+    lines = []
+    for name in CONFIGURATIONS:
+        folder, config, commit = runs[name]["folder"], configurations[name], runs[name]["commit"]
+        found = values(folder)
+        limit_status = statuses(folder, config["rows"])
+        for row in config["rows"]:
+            mine = [(where, value) for key, where, value, _, _ in found if key == row["name"]]
+            numbers = [value for _, value in mine if value is not None]
+            netlists = {netlist for key, _, _, _, netlist in found if key == row["name"]}
+            limit, status = limit_status[row["name"]]
+            lines.append({
+                "name": row["name"],
+                "about": row.get("about", row["name"]),
+                "limit": limit,
+                "least": min(numbers) if numbers else None,
+                "typical": typical(mine),
+                "greatest": max(numbers) if numbers else None,
+                "unit": row.get("unit", ""),
+                "status": re.sub(r" on the (schematic|configured netlists?|layout)\b", "", status),
+                "source": source(folder, name, row, netlists.pop() if len(netlists) == 1 else "") if numbers else "",
+                "run": f"{name} at {commit}",
+            })
+    return lines
+
+
+# Plots
+
+def caption_run(run):
+    return f"``signoff run signoff/{run['name']}.toml`` at commit {run['commit']}"
+
+
+def corner_folders(run, bench):
+    folders = sorted(path for path in (Path(run["folder"]) / "spec" / bench).glob("*") if path.is_dir())
+    if not folders:
+        raise MeasurementError(f"the run of {run['name']} holds no run of bench {bench}")
+    return folders
+
+
+def vdd_of(folder):
+    found = re.search(r"(?m)^\* run at \S+, ([\d.]+) V", need(Path(folder) / "run.sp", "the run's deck is missing").read_text(errors="replace"))
+    if not found:
+        raise MeasurementError(f"{folder}/run.sp does not say its supply")
+    return float(found[1])
+
+
+def plot_held_error(run, picture):
+    figure, axes = plt.subplots(figsize=PICTURE)
+    for folder in corner_folders(run, "function"):
+        _, inputs, held = settled_pairs(read(folder / "function.dat"), vdd_of(folder), STARTUP_PERIODS)
+        order = np.argsort(inputs)
+        axes.plot(inputs[order] * 1e6, (held - inputs)[order] * 1e6, "o-", ms=2.5, lw=0.6, label=folder.name)
+    axes.set_xlabel("input (uA)")
+    axes.set_ylabel("held - input (uA)")
+    axes.legend(fontsize=6)
+    axes.grid(alpha=0.3)
+    save(figure, picture)
+
+
+def plot_thd(amplitude, frequency, transistor, picture):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(PICTURE[0] * 1.4, PICTURE[1]))
+    left.plot(amplitude["amplitude_ua"], amplitude["thd_dbc"], "o-", ms=3, label="model")
+    right.semilogx(frequency["frequency_hz"], frequency["thd_dbc"], "o-", ms=3, label="model")
+    if transistor is not None:
+        left.plot([25], [transistor], "s", color="C3", label="transistors, tt")
+        right.plot([1.09375e6], [transistor], "s", color="C3", label="transistors, tt")
+    left.set_xlabel("amplitude (uA), at 1.094 MHz")
+    right.set_xlabel("frequency (Hz), at 25 uA")
+    left.set_ylabel("THD (dBc)")
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=6)
+    save(figure, picture)
+
+
+def plot_spectrum(spectrum, picture):
+    figure, axes = plt.subplots(figsize=PICTURE)
+    axes.plot(spectrum["frequency_hz"] / 1e6, spectrum["level_dbc"], lw=0.7)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("level (dBc)")
+    axes.grid(alpha=0.3)
+    save(figure, picture)
+
+
+def worst_corner(found, row):
+    mine = [(value, where) for key, where, value, _, _ in found if key == row and value is not None]
+    if not mine:
+        raise MeasurementError(f"the run holds no value of row {row}")
+    return max(mine)[1]
+
+
+def plot_settling(run, corner, picture):
+    folder = Path(run["folder"]) / "spec" / "settling" / corner
+    wave = read(folder / "settling.dat")
+    vdd = vdd_of(folder)
+    instants, inputs, held = pairs(wave, vdd)
+    figure, axes = plt.subplots(figsize=PICTURE)
+    axes.plot(wave["time"] * 1e6, wave["i(vout)"] * 1e6, lw=0.6, color="0.5", label="i(out)")
+    axes.plot(instants * 1e6, inputs * 1e6, "x", ms=3, label="input, at the sampling instant")
+    axes.plot(instants * 1e6, held * 1e6, "o", ms=2.5, label="held, at the next read")
+    axes.set_ylim(0, 200)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("current (uA)")
+    axes.legend(fontsize=6)
+    axes.grid(alpha=0.3)
+    save(figure, picture)
+
+
+def plot_noise(run, picture):
+    figure, axes = plt.subplots(figsize=PICTURE)
+    for k, folder in enumerate(corner_folders(run, "noise")):
+        gate = read(folder / "noise_sample.dat")
+        output = read(folder / "noise_read.dat")
+        gm = 1 / logged(folder / "run.log", "gf_transimpedance")
+        resistance = logged(folder / "run.log", "load_resistance")
+        shaped = noise.into_load(output["frequency"], output["onoise_spectrum"], resistance, LOAD_CAPACITANCE)
+        axes.loglog(gate["frequency"], gm * np.abs(gate["onoise_spectrum"]), color=f"C{k}", lw=0.8, label=f"sampled, {folder.name}")
+        axes.loglog(output["frequency"], np.abs(shaped), color=f"C{k}", lw=0.8, ls="--", label=f"read, {folder.name}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("A/sqrt(Hz)")
+    axes.legend(fontsize=5, ncol=2)
+    axes.grid(alpha=0.3)
+    save(figure, picture)
+
+
+def save(figure, picture):
+    figure.tight_layout()
+    figure.savefig(picture, dpi=DPI)
+    plt.close(figure)
+
+
+# The document
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" if cell != "" else "     -" for cell in row[1:]]
+    return lines
+
+
+def pictures_named(out):
+    stem = Path(out).with_suffix("")
+    return {name: Path(f"{stem}_{name}.png") for name in ("held_error", "thd", "spectrum", "settling", "noise")}
+
+
+def document(out, root="build/signoff", budget_record="build/budget/budget.json", model_folder="runs/model", layout_picture="doc/core_layout.png", git=("git",)):
+    out = Path(out)
+    configurations = {name: configuration(f"signoff/{name}.toml") for name in CONFIGURATIONS}
+    runs = {}
+    for name in CONFIGURATIONS:
+        folder = Path(root) / name
+        runs[name] = {"name": name, "folder": folder, "commit": run_commit(folder, name, git)}
+        runs[name]["report"] = json.loads((folder / "report.json").read_text())
+    models = {name: model_record(model_folder, name) for name in MODEL_RECORDS}
+    model_commits = {name: file_commit(Path(model_folder) / f"{name}.csv", git) for name in MODEL_RECORDS}
+    result = json.loads(need(budget_record, "run make budget").read_text())
+    try:
+        budget_thd, budget_offset = result["distortion_dbc"], result["offset_a"]
+        budget_commit, budget_corner = result["commit"], result["corner"]
+    except (KeyError, TypeError):
+        raise MeasurementError(f"{budget_record} is not a record of figures/budget.py; run make budget") from None
+    if not Path(layout_picture).is_file():
+        raise MeasurementError(f"{layout_picture} is missing; run layout/plot_core.py")
+
+    rows = characteristics(runs, configurations)
+    found = values(runs["pacsi"]["folder"])
+    transistor = next((value for key, where, value, _, _ in found if key == "thd" and where == "tt"), None)
+    settling_corner = worst_corner(found, "settling")
+
+    pictures = pictures_named(out)
+    plot_held_error(runs["pacsi"], pictures["held_error"])
+    plot_thd(models["thd_amplitude"], models["thd_frequency"], transistor, pictures["thd"])
+    plot_spectrum(models["spectrum_1024"], pictures["spectrum"])
+    plot_settling(runs["pacsi"], settling_corner, pictures["settling"])
+    plot_noise(runs["pacsi"], pictures["noise"])
+
+    pacsi, core = runs["pacsi"], runs["pacsi_core"]
+    area = core["report"].get("figures", {}).get("pacsi_core.area_um2")
+    corners = configurations["pacsi"]["corners"]
+    lines = [
+        "pacsi datasheet",
+        "===============",
+        "",
+        f"This file is generated by ``{GENERATOR}`` (``make datasheet``) from {caption_run(pacsi)}, {caption_run(core)}, "
+        f"the error budget of ``make budget`` at commit {budget_commit} and the model's records in ``{model_folder}``.",
+        "",
+        "pacsi is a current-mode track-and-hold on SKY130 for the inductor-current sense path of a multiphase buck controller. "
+        "It samples the sensed phase current at 10 MS/s and holds it for a current-sharing comparator and a telemetry converter. "
+        "It is a second-generation switched-current memory with two-step clock-feedthrough compensation: a coarse and a fine "
+        "nfet_01v8_lvt sample in parallel, the coarse switch opens first, and the still diode-connected fine transistor absorbs its error. "
+        "The held current leaves through a regulated-cascode PMOS mirror.",
+        "",
+        "Pins",
+        "----",
+        "",
+    ]
+    lines += table(["Pin", "Direction", "Description"], PINS, [12, 14, 74])
+    lines += ["", "Operating conditions", "--------------------", ""]
+    lines += table(["Condition", "Value"], CONDITIONS, [30, 70])
+    lines += ["", "Every row is judged at these corners unless it names fewer.", ""]
+    lines += table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors and capacitors"],
+                   [[corner["name"], corner.get("process", ""), f"{corner['vdd']:g}", f"{corner['temp']:g}", corner.get("res", "typical")] for corner in corners],
+                   [20, 16, 16, 20, 28])
+    lines += [
+        "",
+        "Characteristics",
+        "---------------",
+        "",
+        "Least, typical and greatest are taken over the corners and conditions that each row names, and typical is the one value at tt. "
+        "The extracted core is simulated with the output mirror and the phase generator as schematics. "
+        f"The run of pacsi ends SIGNOFF {pacsi['report'].get('verdict', 'unknown')}, and that of pacsi_core SIGNOFF {core['report'].get('verdict', 'unknown')}.",
+        "",
+    ]
+    lines += table(["Row", "Limit", "Least", "Typical", "Greatest", "Unit", "Status", "Source", "Run"],
+                   [[row["about"], row["limit"], number(row["least"]), number(row["typical"]), number(row["greatest"]), row["unit"], row["status"], row["source"], row["run"]] for row in rows],
+                   [30, 10, 8, 8, 8, 6, 12, 10, 8])
+    if area is not None:
+        lines += ["", f"The drawn core, pacsi_core, is {area:,.0f} um² ({caption_run(core)})."]
+    lines += [
+        "",
+        "Error budget",
+        "------------",
+        "",
+        f"The error budget at {budget_corner} (``doc/budget.rst``, ``make budget`` at commit {budget_commit}) splits the whole cell's distortion and offset.",
+        "",
+    ]
+    names = [("injection", "Injection"), ("conductance", "Output conductance"), ("settling", "Settling"), ("noise", "Noise, an estimate"),
+             ("coupling", "Hold coupling"), ("read", "Read path"), ("sum", "Sum"), ("whole", "Whole cell")]
+    lines += table(["Share", "THD (dBc)", "Offset (nA)"],
+                   [[label, number(budget_thd.get(name)), number(budget_offset.get(name) * 1e9 if name in budget_offset else None)] for name, label in names],
+                   [50, 25, 25])
+    function_run = f"the function bench at every corner, {caption_run(pacsi)}"
+    lines += [
+        "",
+        "Plots",
+        "-----",
+        "",
+        f".. figure:: {pictures['held_error'].name}",
+        "",
+        f"   Held minus input across the input range, full-range sine, from {function_run}.",
+        "",
+        f".. figure:: {pictures['thd'].name}",
+        "",
+        f"   THD against amplitude and frequency from the real-number model (``{model_folder}/thd_amplitude.csv`` at commit {model_commits['thd_amplitude']}, "
+        f"``thd_frequency.csv`` at commit {model_commits['thd_frequency']}), with the transistors' figure of the THD bench at tt from {caption_run(pacsi)}.",
+        "",
+        f".. figure:: {pictures['spectrum'].name}",
+        "",
+        f"   Spectrum of 1024 held samples from the real-number model (``{model_folder}/spectrum_1024.csv`` at commit {model_commits['spectrum_1024']}).",
+        "",
+        f".. figure:: {pictures['settling'].name}",
+        "",
+        f"   Settling bench at {settling_corner}, its worst corner, full-span steps up and down, from {caption_run(pacsi)}.",
+        "",
+        f".. figure:: {pictures['noise'].name}",
+        "",
+        "   Output noise spectra at 125 C, an estimate from .noise: the sampled part as g_mf times the density of ``gf`` "
+        f"and the read part as the output current into the load, from {caption_run(pacsi)}.",
+        "",
+        f".. figure:: {Path(layout_picture).name}",
+        "",
+        f"   The drawn core, pacsi_core, as ``layout/plot_core.py`` draws it (``{layout_picture}`` at commit {file_commit(layout_picture, git)}).",
+    ]
+    out.write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        document(*sys.argv[1:2])
+    except (MeasurementError, OSError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
