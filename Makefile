@@ -59,7 +59,9 @@ BUDGET_RUNS := budget_settling thd budget_injection function noise offset budget
 BUDGET_FLAGS_noise := --at temp=27
 BUDGET_FLAGS_offset := --samples 0
 
-budget: $(PYTHON) gds
+# The core's GDS is built only where it is missing, since each build stamps a new time in it
+budget: $(PYTHON)
+	test -f build/gds/pacsi_core.gds || $(MAKE) gds
 	rm -rf $(BUDGET)
 	$(MAKE) -j2 $(BUDGET_RUNS:%=$(BUDGET)/%.commit)
 	$(PYTHON) -m figures.budget $(BUDGET) doc/budget.rst $(BUDGET)/budget.json
@@ -69,6 +71,18 @@ $(BUDGET)/%.commit:
 	mkdir -p $(BUDGET)
 	signoff sim signoff/pacsi.toml $* --corner tt $(BUDGET_FLAGS_$*) --out $(BUDGET)/$* > $(BUDGET)/$*.log 2>&1 || echo "signoff sim $* exited with $$?, see $(BUDGET)/$*.log"
 	git describe --always --abbrev=7 --dirty > $@
+
+# The datasheet runs what it needs only where it is missing. figures/datasheet.py fails on a
+# sign-off run whose inputs have changed since, and names the run to repeat.
+datasheet: $(PYTHON) | build/signoff/pacsi/report.json build/signoff/pacsi_core/report.json $(BUDGET)/budget.json
+	$(PYTHON) -m figures.datasheet doc/datasheet.rst
+
+build/signoff/%/report.json: | $(PYTHON)
+	test -f build/gds/pacsi_core.gds || $(MAKE) gds
+	signoff run signoff/$*.toml || echo "signoff run signoff/$*.toml exited with $$?; the datasheet prints its verdict"
+
+$(BUDGET)/budget.json:
+	$(MAKE) budget
 
 clean:
 	rm -rf build

@@ -110,12 +110,14 @@ def injection_records(text, vdd):
 
 
 def gate_steps(wave, vdd):
-    """Each staircase level's last sample: input, held - input, and the steps of gc and gf.
+    """Each staircase level's last sample: input, held - input, the steps of gc and gf, and the input's shift.
 
     A gate's step on sampling runs from 1 ns before p1c starts to fall, with both switches
     closed on the settled input, to 0.5 ns after p1 falls, so the fine gate's step holds both its
     absorption of the coarse error and its own switch's error. Its step on the read runs from
-    there to the read instant, while sum and drain move to their read voltages.
+    there to the read instant, while sum and drain move to their read voltages. The input's
+    shift is the current entering in with both switches closed less that at the sampling
+    instant, since sum moves as the fine memory absorbs the coarse error.
     """
     instants, inputs, held = pairs(wave, vdd)
     settled = after_periods(wave, vdd, instants, STAIRCASE_STARTUP)
@@ -140,7 +142,8 @@ def gate_steps(wave, vdd):
         opened = at(t, wave[gate], after)
         sampling.append(opened - at(t, wave[gate], before))
         reading.append(at(t, wave[gate], reads) - opened)
-    return inputs, held - inputs, sampling, reading
+    shift = at(t, wave["i(vin)"], before) - inputs
+    return inputs, held - inputs, sampling, reading, shift
 
 
 def same_steps(logged_steps, recorded_steps, tolerance=GATE_MATCH):
@@ -303,10 +306,11 @@ def budget(root):
     read_inputs, conductance, output_error = conductance_records(text, vdd)
     text = (folders["budget_injection"] / "run.log").read_text(errors="replace")
     logged_inputs, coarse_step, fine_step, injection, coupling = injection_records(text, vdd)
-    step_inputs, static_error, sampling, _ = gate_steps(read(folders["budget_injection"] / "budget_injection.dat"), vdd)
+    step_inputs, static_error, sampling, _, shift = gate_steps(read(folders["budget_injection"] / "budget_injection.dat"), vdd)
     if np.max(np.abs(step_inputs - logged_inputs)) > 0.1e-6:
         raise MeasurementError("the staircase's inputs in the injection run's log and record differ by more than 0.1 uA")
     same_steps((coarse_step, fine_step), sampling)
+    injection = injection + shift
     curves = {
         "injection": Curve(step_inputs, injection, "injection"),
         "coupling": Curve(step_inputs, coupling, "hold coupling"),
@@ -342,14 +346,14 @@ def budget(root):
     amplitudes = {name: harmonic_amplitude(10 ** (value / 10), amplitude) for name, value in distortion.items()}
 
     # Offset at the offset bench's input, and the function bench's mean
-    offset_inputs, offset_held = settled_pairs(read(folders["offset"] / "offset.dat"), vdd, OFFSET_SETTLE)
+    _, offset_inputs, offset_held = settled_pairs(read(folders["offset"] / "offset.dat"), vdd, OFFSET_SETTLE)
     level = float(np.mean(offset_inputs))
     offset = {name: float(curves[name](level)) for name in ("injection", "conductance", "coupling", "read")}
     offset["settling"] = float(np.mean(settling))
     offset["noise"] = 0.0
     offset["sum"] = sum(offset[name] for name in ("injection", "conductance", "settling", "noise", "coupling", "read"))
     offset["whole"] = float(np.mean(offset_held - offset_inputs))
-    function_inputs, function_held = settled_pairs(read(folders["function"] / "function.dat"), vdd, FUNCTION_STARTUP)
+    _, function_inputs, function_held = settled_pairs(read(folders["function"] / "function.dat"), vdd, FUNCTION_STARTUP)
     predicted = sum(curves[name](function_inputs) for name in ("injection", "conductance", "coupling", "read"))
     function = {
         "mean": float(np.mean(function_held - function_inputs)),
@@ -429,7 +433,9 @@ def document(result, generator="figures/budget.py"):
         "of a switched-current memory. Each share comes from a run that isolates it. Injection is the change of the memory current that the held gates' steps "
         "make, from an 11-level staircase in which each gate is read with both switches closed and again just after p1 falls. "
         "The memory current is taken from operating points with the gates tied to each pair of levels, S_in and S_out forced open and ``sum`` forced "
-        "through 1 Ohm to its sampling voltage, so the memory's curvature over the fine gate's 20 mV step is kept. Output conductance is the change of the "
+        "through 1 Ohm to its sampling voltage, so the memory's curvature over the fine gate's 20 mV step is kept. To it we add the change of the input "
+        "current between the closed switches and the sampling instant, since ``sum`` rises as the fine memory absorbs the coarse error and the sense mirror's "
+        "100 kOhm then passes less. Output conductance is the change of the "
         "memory current between the voltage of ``sum`` on sampling and on the read, with the gates held at their sampled levels, S_in and S_out "
         "forced open and ``sum`` forced through 1 Ohm. Settling is the held-minus-input error of the THD bench at 10 MS/s less that of the same "
         "sine with every clock period and the sine stretched fourfold, sample by sample. Noise is the noise bench's estimate, sampled and read "
@@ -446,7 +452,7 @@ def document(result, generator="figures/budget.py"):
         "",
         f"The stimulus is that of the THD bench, 64 coherent held samples of 7 cycles at 1.094 MHz, of {result['amplitude_a'] * 1e6:.3g} uA amplitude "
         "as it reaches ``in``. A static share is its curve against input current, a polynomial of degree 5 through the levels, read at each "
-        "held sample's input. Every share is given as the summed amplitude of its harmonics 2 to 9 and as dBc.",
+        "held sample's input. Every share is given as the root-sum-square amplitude of its harmonics 2 to 9 and as dBc.",
         "",
     ]
     rows = [[label, number(harmonics[name] * 1e9), number(distortion[name], 4)] for name, label in SHARES + OTHERS]
@@ -487,7 +493,7 @@ def document(result, generator="figures/budget.py"):
         "Levels",
         "------",
         "",
-        "The staircase's levels, with the injection and hold coupling shares, the whole cell's held-minus-input error at each level, the output conductance share "
+        "The staircase's levels, with the injection and hold coupling shares, the whole cell's held-minus-input error at each level, the output conductance share, "
         "the output error of a read with the gates held, and the gates' steps as their switches open.",
         "",
     ]

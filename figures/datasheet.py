@@ -28,6 +28,10 @@ MODEL_RECORDS = {
     "spectrum_1024": ("frequency_hz", "level_dbc"),
 }
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# Each build of the core's GDS stamps it with the time, so a run's GDS is matched by its
+# generator instead: unchanged in git, and last committed before the run's report was written
+GENERATED = {"build/gds/pacsi_core.gds": "layout"}
 GENERATOR = "figures/datasheet.py"
 PICTURE = (5, 3)
 DPI = 80
@@ -152,13 +156,24 @@ def run_commit(folder, name, git=("git",)):
     inputs = report.get("inputs")
     if not isinstance(inputs, dict) or not inputs:
         raise MeasurementError(f"{folder}/report.json lists no inputs, so its run can't be matched to a commit")
-    changed = [path for path, value in inputs.items() if not Path(path).is_file() or digest(path) != value]
+    changed = [path for path, value in inputs.items()
+               if path not in GENERATED and (not Path(path).is_file() or digest(path) != value)]
+    written = (Path(folder) / "report.json").stat().st_mtime
+    for path, generator in GENERATED.items():
+        if path not in inputs:
+            continue
+        last = subprocess.run([*git, "log", "-1", "--format=%ct", "--", generator], capture_output=True, text=True)
+        edited = subprocess.run([*git, "status", "--porcelain", "--", generator], capture_output=True, text=True)
+        if last.returncode != 0 or edited.returncode != 0:
+            raise MeasurementError(f"git can't tell when {generator} last changed: {last.stderr.strip()[:120]}")
+        if not Path(path).is_file() or edited.stdout.strip() or (last.stdout.strip() and int(last.stdout) > written):
+            changed.append(generator)
     if changed:
         raise MeasurementError(f"the run in {folder} is stale, since {', '.join(sorted(changed)[:4])} changed; run signoff run signoff/{name}.toml")
     head = subprocess.run([*git, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
     if head.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", head.stdout.strip()):
         raise MeasurementError(f"git gives no commit: {head.stderr.strip()[:120]}")
-    tracked = [str(Path(path)) for path in inputs]
+    tracked = [str(Path(path)) for path in inputs if path not in GENERATED]
     status = subprocess.run([*git, "status", "--porcelain", "--", *tracked], capture_output=True, text=True)
     if status.returncode != 0:
         raise MeasurementError(f"git status failed: {status.stderr.strip()[:120]}")

@@ -72,11 +72,12 @@ def test_injection_records_and_their_guards():
 
 # Gate steps on a staircase
 
-def staircase(path, coarse_steps, fine_steps, coarse_drift=None):
+def staircase(path, coarse_steps, fine_steps, coarse_drift=None, bump=0.0):
     """A staircase record as the injection run writes it, with p1c and the two gates.
 
     Sample k's coarse gate steps by coarse_steps[k] as p1c falls and its fine gate by
-    fine_steps[k] as p1 falls, and the coarse gate drifts by coarse_drift[k] before the read. Both gates start each period from a level that follows the input.
+    fine_steps[k] as p1 falls, and the coarse gate drifts by coarse_drift[k] before the read. The
+    input is bump higher while both switches are closed than at the sampling instant. Both gates start each period from a level that follows the input.
     """
     inputs = np.concatenate([[85e-6, 50e-6, 50e-6, 50e-6, 50e-6], np.repeat(LEVELS, 3)])
     record(path, inputs, inputs + 20e-9)
@@ -84,7 +85,7 @@ def staircase(path, coarse_steps, fine_steps, coarse_drift=None):
     count = len(inputs)
     drift = np.zeros(count) if coarse_drift is None else coarse_drift
     starts = np.arange(count + 1) * PERIOD
-    p1c, gc, gf, breaks = [(0.0, 0.0)], [(0.0, 0.6)], [(0.0, 0.6)], []
+    p1c, gc, gf, extra, breaks = [(0.0, 0.0)], [(0.0, 0.6)], [(0.0, 0.6)], [(0.0, 0.0)], []
     for k in range(count):
         start, level = starts[k], 0.6 + inputs[k] * 500
         rise, fall, sample = start + DELAY + 1e-9, start + PERIOD / 2, start + PERIOD / 2 + DELAY
@@ -92,13 +93,16 @@ def staircase(path, coarse_steps, fine_steps, coarse_drift=None):
         gc += [(rise, gc[-1][1]), (rise + EDGE, level), (fall, level), (fall + EDGE, level + coarse_steps[k]),
                (sample + 5e-9, level + coarse_steps[k]), (sample + 6e-9, level + coarse_steps[k] + drift[k])]
         gf += [(rise, gf[-1][1]), (rise + EDGE, level), (sample, level), (sample + 0.2e-9, level + fine_steps[k])]
-        breaks += [rise, rise + EDGE, fall, fall + EDGE, sample, sample + 0.2e-9, sample + 5e-9, sample + 6e-9]
+        extra += [(rise, 0.0), (rise + EDGE, bump), (fall + 1e-9, bump), (fall + 1.5e-9, 0.0)]
+        breaks += [rise, rise + EDGE, fall, fall + EDGE, sample, sample + 0.2e-9, sample + 5e-9, sample + 6e-9, fall + 1e-9, fall + 1.5e-9]
     times = np.unique(np.round(np.concatenate([wave["time"], breaks]), 13))
     times = times[times <= wave["time"][-1]]
     columns = {name: np.interp(times, wave["time"], wave[name]) for name in ("v(clk)", "v(xdut.p1)", "i(vin)", "i(vout)")}
     for name, points in (("v(xdut.p1c)", p1c), ("v(xdut.xcore.gc)", gc), ("v(xdut.xcore.gf)", gf)):
         t, v = np.array(points).T
         columns[name] = np.interp(times, t, v)
+    t, v = np.array(extra).T
+    columns["i(vin)"] = columns["i(vin)"] + np.interp(times, t, v)
     with open(path, "w") as out:
         out.write(" time " + " ".join(columns) + "\n")
         for row in zip(times, *columns.values()):
@@ -114,14 +118,15 @@ def test_gate_steps_of_each_level(tmp_path, reverse):
     fine = np.concatenate([np.full(5, 9e-3), np.repeat(-shape * 6e-3, 3)])
     coarse[5::3] = fine[5::3] = 9e-3
     drift = np.concatenate([np.zeros(5), np.repeat(shape * 0.1e-3, 3)])
-    staircase(tmp_path / "budget_injection.dat", coarse, fine, drift)
-    inputs, error, (coarse_step, fine_step), reading = budget.gate_steps(read(tmp_path / "budget_injection.dat"), VDD)
+    staircase(tmp_path / "budget_injection.dat", coarse, fine, drift, bump=0.25e-6)
+    inputs, error, (coarse_step, fine_step), reading, shift = budget.gate_steps(read(tmp_path / "budget_injection.dat"), VDD)
     assert inputs == pytest.approx(LEVELS, abs=1e-9)
     assert error == pytest.approx(np.full(11, 20e-9), abs=1e-11)
     assert coarse_step == pytest.approx(shape * 2e-3, abs=1e-6)
     assert fine_step == pytest.approx(-shape * 6e-3, abs=1e-6)
     assert reading[0] == pytest.approx(shape * 0.1e-3, abs=1e-8)
     assert reading[1] == pytest.approx(np.full(11, 0.0), abs=1e-9)
+    assert shift == pytest.approx(np.full(11, 0.25e-6), abs=1e-12)
 
     budget.same_steps((shape * 2e-3, -shape * 6e-3), (coarse_step, fine_step))
     with pytest.raises(MeasurementError, match="steps of gf"):

@@ -253,3 +253,21 @@ def test_the_datasheet_fails_on_a_missing_input(tmp_path, missing):
     says = {"budget": "make budget", "model": "make model", "run": "signoff run signoff/pacsi_core.toml"}[missing]
     with pytest.raises(MeasurementError, match=says):
         datasheet.document(tmp_path / "datasheet.rst", root=tmp_path / "signoff", budget_record=budget_record, model_folder=tmp_path / "model")
+
+
+def test_the_core_gds_is_matched_by_its_generator(tmp_path, monkeypatch):
+    run, head = repository(tmp_path, monkeypatch)
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "draw.py").write_text("# draws the core\n")
+    subprocess.run([*GIT, "add", "layout"], check=True)
+    subprocess.run([*GIT, "commit", "-qm", "layout"], check=True)
+    head = subprocess.run([*GIT, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    (tmp_path / "build" / "gds").mkdir(parents=True)
+    (tmp_path / "build" / "gds" / "pacsi_core.gds").write_bytes(b"rebuilt at another time")
+    report = json.loads((run / "report.json").read_text())
+    report["inputs"]["build/gds/pacsi_core.gds"] = "0" * 64
+    (run / "report.json").write_text(json.dumps(report))
+    assert datasheet.run_commit(run, "pacsi", GIT) == head
+    (tmp_path / "layout" / "draw.py").write_text("# draws another core\n")
+    with pytest.raises(MeasurementError, match="stale, since layout changed"):
+        datasheet.run_commit(run, "pacsi", GIT)
