@@ -323,7 +323,7 @@ def budget(root):
     stretched = held_record(read(folders["budget_settling"] / "budget_settling.dat"), vdd)
     inputs, held = nominal
     settling = settling_errors(nominal, stretched)
-    fundamental, held_harmonics = phasors(held)
+    fundamental, _ = phasors(held)
     amplitude = 2 * abs(fundamental) / SAMPLES
     records = {
         "injection": curves["injection"](inputs),

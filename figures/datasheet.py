@@ -263,7 +263,7 @@ def plot_held_error(run, picture):
     for folder in corner_folders(run, "function"):
         _, inputs, held = settled_pairs(read(folder / "function.dat"), vdd_of(folder), STARTUP_PERIODS)
         order = np.argsort(inputs)
-        axes.plot(inputs[order] * 1e6, (held - inputs)[order] * 1e6, "o-", ms=2.5, lw=0.6, label=folder.name)
+        axes.plot(inputs[order] * 1e6, (held - inputs)[order] * 1e6, "o", ms=2.5, label=folder.name)
     axes.set_xlabel("input (uA)")
     axes.set_ylabel("held - input (uA)")
     axes.legend(fontsize=6)

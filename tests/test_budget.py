@@ -247,3 +247,23 @@ def test_document_names_its_generator_runs_and_figures():
         assert f"``{bench}``" in text
     assert "-67.9" in text and "385.8" in text and "-54.8" in text
     json.dumps(result())
+
+
+def budget_runs(root, commits, corners=None):
+    for k, bench in enumerate(budget.RUNS):
+        folder = root / bench / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        corner = corners[k] if corners else "tt"
+        (folder / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n")
+        (root / f"{bench}.commit").write_text(commits[k] + "\n")
+
+
+def test_the_budget_needs_every_run_from_one_commit_and_corner(tmp_path):
+    with pytest.raises(MeasurementError, match="0 runs of budget_injection"):
+        budget.budget(tmp_path)
+    budget_runs(tmp_path / "mixed", ["abc1234"] * 6 + ["def5678"])
+    with pytest.raises(MeasurementError, match="different commits: abc1234, def5678"):
+        budget.budget(tmp_path / "mixed")
+    budget_runs(tmp_path / "corners", ["abc1234"] * 7, ["tt"] * 6 + ["ss_cold"])
+    with pytest.raises(MeasurementError, match="not all at one corner"):
+        budget.budget(tmp_path / "corners")
