@@ -433,7 +433,7 @@ def document(result, generator="figures/budget.py"):
         "of a switched-current memory. Each share comes from a run that isolates it. Injection is the change of the memory current that the held gates' steps "
         "make, from an 11-level staircase in which each gate is read with both switches closed and again just after p1 falls. "
         "The memory current is taken from operating points with the gates tied to each pair of levels, S_in and S_out forced open and ``sum`` forced "
-        "through 1 Ohm to its sampling voltage, so the memory's curvature over the fine gate's 20 mV step is kept. To it we add the change of the input "
+        f"through 1 Ohm to its sampling voltage, so the memory's curvature over the fine gate's step of {np.mean(result['levels']['fine_step_v']) * 1e3:.3g} mV is kept. To it we add the change of the input "
         "current between the closed switches and the sampling instant, since ``sum`` rises as the fine memory absorbs the coarse error and the sense mirror's "
         "100 kOhm then passes less. Output conductance is the change of the "
         "memory current between the voltage of ``sum`` on sampling and on the read, with the gates held at their sampled levels, S_in and S_out "
@@ -443,8 +443,8 @@ def document(result, generator="figures/budget.py"):
         "",
         "Three lines lie outside the four mechanisms. Hold coupling is the drift of the held gates between the p1 fall and the read "
         "instant, as ``sum`` and ``drain`` move to their read voltages, taken in the same way. "
-        "The read path is the rest of the output error of a read with the gates held, "
-        "mostly the output mirror's gain error. The input node is the distortion of the current that actually enters ``in`` from the "
+        "The read path is the rest of the output error of a read with the gates held, the error that S_out and the output mirror add "
+        "on the way from ``sum`` to ``out``. The input node is the distortion of the current that actually enters ``in`` from the "
         "sense mirror's 100 kOhm, which the THD of the held samples includes and a held-minus-input error does not.",
         "",
         "Distortion",

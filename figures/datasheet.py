@@ -405,7 +405,7 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
         "",
         "pacsi is a current-mode track-and-hold on SKY130 for the inductor-current sense path of a multiphase buck controller. "
         "It samples the sensed phase current at 10 MS/s and holds it for a current-sharing comparator and a telemetry converter. "
-        "It is a second-generation switched-current memory with two-step clock-feedthrough compensation: a coarse and a fine "
+        "It is a second-generation switched-current memory with two-step clock-feedthrough compensation. A coarse and a fine "
         "nfet_01v8_lvt sample in parallel, the coarse switch opens first, and the still diode-connected fine transistor absorbs its error. "
         "The held current leaves through a regulated-cascode PMOS mirror.",
         "",
