@@ -74,8 +74,13 @@ $(BUDGET)/%.commit:
 
 # The datasheet runs what it needs only where it is missing. figures/datasheet.py fails on a
 # sign-off run whose inputs have changed since, and names the run to repeat.
-datasheet: $(PYTHON) | build/signoff/pacsi/report.json build/signoff/pacsi_core/report.json $(BUDGET)/budget.json
+MODEL_RECORDS := runs/model/thd_amplitude.csv runs/model/thd_frequency.csv runs/model/spectrum_1024.csv
+
+datasheet: $(PYTHON) | $(MODEL_RECORDS) build/signoff/pacsi/report.json build/signoff/pacsi_core/report.json $(BUDGET)/budget.json
 	$(PYTHON) -m figures.datasheet doc/datasheet.rst
+
+$(MODEL_RECORDS):
+	@echo "make datasheet: $@ is missing, run make model"; exit 1
 
 build/signoff/%/report.json: | $(PYTHON)
 	test -f build/gds/pacsi_core.gds || $(MAKE) gds
