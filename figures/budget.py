@@ -334,6 +334,11 @@ def budget(root):
         "input": np.asarray(inputs, float),
     }
     shares = {name: phasors(record)[1] for name, record in records.items()}
+
+    # What the stretched record holds beyond the static curves, which no share explains
+    slow_inputs, slow_held = stretched
+    static = sum(curves[name](slow_inputs) for name in ("injection", "conductance", "coupling", "read"))
+    remainder = (np.asarray(slow_held) - slow_inputs) - static
     sigma = noise_rms(folders["noise"])
     noise_power = noise_ratio(sigma, amplitude)
     deterministic = sum(shares.values())
@@ -343,6 +348,7 @@ def budget(root):
     distortion["power_sum"] = 10 * np.log10(sum(np.sum(np.abs(h) ** 2) for h in shares.values()) / abs(fundamental) ** 2)
     distortion["with_noise"] = 10 * np.log10(10 ** (distortion["sum"] / 10) + noise_power)
     distortion["whole"] = thd_dbc(held, CYCLES, SAMPLES)
+    distortion["remainder"] = dbc(phasors(remainder)[1], fundamental)
     amplitudes = {name: harmonic_amplitude(10 ** (value / 10), amplitude) for name, value in distortion.items()}
 
     # Offset at the offset bench's input, and the function bench's mean
@@ -353,6 +359,7 @@ def budget(root):
     offset["noise"] = 0.0
     offset["sum"] = sum(offset[name] for name in ("injection", "conductance", "settling", "noise", "coupling", "read"))
     offset["whole"] = float(np.mean(offset_held - offset_inputs))
+    offset["remainder"] = float(np.mean(remainder))
     _, function_inputs, function_held = settled_pairs(read(folders["function"] / "function.dat"), vdd, FUNCTION_STARTUP)
     predicted = sum(curves[name](function_inputs) for name in ("injection", "conductance", "coupling", "read"))
     function = {
@@ -461,12 +468,15 @@ def document(result, generator="figures/budget.py"):
         ["Sum of all but noise, in power", number(harmonics["power_sum"] * 1e9), number(distortion["power_sum"], 4)],
         ["Whole cell, THD bench", number(harmonics["whole"] * 1e9), number(distortion["whole"], 4)],
         ["Sum with noise added in power", number(harmonics["with_noise"] * 1e9), number(distortion["with_noise"], 4)],
+        ["Remainder, the stretched record's error less the static shares", number(harmonics["remainder"] * 1e9), number(distortion["remainder"], 4)],
     ]
     lines += table(["Share", "Harmonics (nA)", "THD (dBc)"], rows, [60, 20, 20])
     lines += [
         "",
         "We add the deterministic shares harmonic by harmonic as complex bins, because each is an error of the same 64 samples "
         "and they superpose, so their sum is what the whole cell's THD should be, while the power sum would hold only if their phases were unrelated. "
+        "The remainder is what the stretched record's error holds beyond the static shares read at its inputs. It is the part of the whole cell's "
+        "error that no share explains, and it is not in the sum. "
         f"Noise is random and adds in power. ngspice's devices are silent in a transient, so the whole cell's figure holds no noise. "
         f"The noise of {result['noise_rms_a'] * 1e9:.3g} nA rms would spread over all 31 bins of a silicon record and put the amount shown into the eight harmonic bins.",
         "",
@@ -479,7 +489,8 @@ def document(result, generator="figures/budget.py"):
         "",
     ]
     rows = [[label.split(",")[0], number(offset[name] * 1e9, 4)] for name, label in SHARES + OTHERS[:2]]
-    rows += [["Sum", number(offset["sum"] * 1e9, 4)], ["Whole cell, offset bench", number(offset["whole"] * 1e9, 4)]]
+    rows += [["Sum", number(offset["sum"] * 1e9, 4)], ["Whole cell, offset bench", number(offset["whole"] * 1e9, 4)],
+             ["Remainder, mean over the stretched record", number(offset["remainder"] * 1e9, 4)]]
     lines += table(["Share", "Offset (nA)"], rows, [60, 40])
     lines += [
         "",

@@ -229,12 +229,12 @@ def test_run_folder_conditions_and_commit(tmp_path):
 
 def result():
     shares = {"coupling": -85.0, "injection": -70.0, "conductance": -120.0, "settling": -75.0, "noise": -55.0, "read": -80.0, "input": -90.0,
-              "sum": -68.0, "power_sum": -68.5, "with_noise": -54.8, "whole": -67.9}
+              "sum": -68.0, "power_sum": -68.5, "with_noise": -54.8, "whole": -67.9, "remainder": -80.0}
     return {
         "corner": "tt", "vdd": 1.8, "temperatures": {bench: 27.0 for bench in budget.RUNS}, "commit": "abc1234",
         "amplitude_a": 24.8e-6, "offset_input_a": 93.4e-6, "noise_rms_a": 60e-9,
         "distortion_dbc": shares, "harmonics_a": {name: 24.8e-6 * 10 ** (value / 20) for name, value in shares.items()},
-        "offset_a": {"coupling": 10e-9, "injection": 500e-9, "conductance": -0.2e-9, "settling": 3e-9, "noise": 0.0, "read": -117e-9, "sum": 385.8e-9, "whole": 390e-9},
+        "offset_a": {"coupling": 10e-9, "injection": 500e-9, "conductance": -0.2e-9, "settling": 3e-9, "noise": 0.0, "read": -117e-9, "sum": 385.8e-9, "whole": 390e-9, "remainder": 4e-9},
         "function_a": {"mean": 380e-9, "predicted_mean": 370e-9, "worst": 950e-9, "predicted_worst": 600e-9},
         "levels": {key: [1e-6 * k for k in range(11)] for key in ("input_a", "injection_a", "coupling_a", "static_error_a", "conductance_a", "output_error_a", "coarse_step_v", "fine_step_v")},
     }
