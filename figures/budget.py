@@ -478,7 +478,7 @@ def document(result, generator="figures/budget.py"):
         "The remainder is what the stretched record's error holds beyond the static shares read at its inputs. It is the part of the whole cell's "
         "error that no share explains, and it is not in the sum. "
         f"Noise is random and adds in power. ngspice's devices are silent in a transient, so the whole cell's figure holds no noise. "
-        f"The noise of {result['noise_rms_a'] * 1e9:.3g} nA rms would spread over all 31 bins of a silicon record and put the amount shown into the eight harmonic bins.",
+        f"The noise of {result['noise_rms_a'] * 1e9:.3g} nA rms would spread evenly over every bin of a silicon record and put the amount shown into the eight harmonic bins.",
         "",
         "Offset",
         "------",
@@ -495,7 +495,7 @@ def document(result, generator="figures/budget.py"):
     lines += [
         "",
         "Offsets are signed errors of the same held sample, so they add linearly. "
-        "The offset row's three sigma over 30 seeded samples is the mismatch of the output mirror and of J's copies, which no share here holds.",
+        "The offset row's three sigma over 30 seeded samples is mismatch, which no share here holds, since every run of the budget is on the nominal sample.",
         "",
         "The function bench's full-range sine gives a mean held-minus-input error of "
         f"{function['mean'] * 1e9:.4g} nA and a worst of {function['worst'] * 1e9:.4g} nA. The static shares read at its inputs give a mean of "
