@@ -181,12 +181,12 @@ def run_commit(folder, name, git=("git",)):
 
 
 def file_commit(path, git=("git",)):
-    """The last commit of a committed record, or 'uncommitted'."""
+    """'at commit X' for the last commit of a committed record, or 'not committed'."""
     done = subprocess.run([*git, "log", "-1", "--format=%h", "--", str(path)], capture_output=True, text=True)
     dirty = subprocess.run([*git, "status", "--porcelain", "--", str(path)], capture_output=True, text=True)
     if done.returncode != 0 or not done.stdout.strip() or dirty.stdout.strip():
-        return "uncommitted"
-    return done.stdout.strip()
+        return "not committed"
+    return f"at commit {done.stdout.strip()}"
 
 
 # Rows
@@ -460,12 +460,12 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
         "",
         f".. figure:: {pictures['thd'].name}",
         "",
-        f"   THD against amplitude and frequency from the real-number model (``{model_folder}/thd_amplitude.csv`` at commit {model_commits['thd_amplitude']}, "
-        f"``thd_frequency.csv`` at commit {model_commits['thd_frequency']}), with the transistors' figure of the THD bench at tt from {caption_run(pacsi)}.",
+        f"   THD against amplitude and frequency from the real-number model (``{model_folder}/thd_amplitude.csv`` {model_commits['thd_amplitude']}, "
+        f"``thd_frequency.csv`` {model_commits['thd_frequency']}), with the transistors' figure of the THD bench at tt from {caption_run(pacsi)}.",
         "",
         f".. figure:: {pictures['spectrum'].name}",
         "",
-        f"   Spectrum of 1024 held samples from the real-number model (``{model_folder}/spectrum_1024.csv`` at commit {model_commits['spectrum_1024']}).",
+        f"   Spectrum of 1024 held samples from the real-number model (``{model_folder}/spectrum_1024.csv`` {model_commits['spectrum_1024']}).",
         "",
         f".. figure:: {pictures['settling'].name}",
         "",
@@ -473,12 +473,12 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
         "",
         f".. figure:: {pictures['noise'].name}",
         "",
-        "   Output noise spectra at 125 C, an estimate from .noise: the sampled part as g_mf times the density of ``gf`` "
-        f"and the read part as the output current into the load, from {caption_run(pacsi)}.",
+        "   Output noise spectra at 125 C, an estimate from .noise. The sampled part is g_mf times the density of ``gf`` "
+        f"and the read part is the output current into the load, from {caption_run(pacsi)}.",
         "",
         f".. figure:: {Path(layout_picture).name}",
         "",
-        f"   The drawn core, pacsi_core, as ``layout/plot_core.py`` draws it (``{layout_picture}`` at commit {file_commit(layout_picture, git)}).",
+        f"   The drawn core, pacsi_core, as ``layout/plot_core.py`` draws it (``{layout_picture}`` {file_commit(layout_picture, git)}).",
     ]
     out.write_text("\n".join(lines) + "\n")
 

@@ -271,3 +271,11 @@ def test_the_core_gds_is_matched_by_its_generator(tmp_path, monkeypatch):
     (tmp_path / "layout" / "draw.py").write_text("# draws another core\n")
     with pytest.raises(MeasurementError, match="stale, since layout changed"):
         datasheet.run_commit(run, "pacsi", GIT)
+
+
+def test_a_record_names_its_last_commit(tmp_path, monkeypatch):
+    _, head = repository(tmp_path, monkeypatch)
+    assert datasheet.file_commit("cell.spice", GIT) == f"at commit {head}"
+    (tmp_path / "cell.spice").write_text("changed\n")
+    assert datasheet.file_commit("cell.spice", GIT) == "not committed"
+    assert datasheet.file_commit("other.csv", GIT) == "not committed"
