@@ -1,0 +1,1 @@
+"""The real-number model of pacsi, its fit and its Verilator runs."""
