@@ -3,8 +3,9 @@ PYTHON := .venv/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := build/signoff/sim
+MODEL_RUN := build/model
 
-.PHONY: all venv sim corners mismatch unit signoff test model gds layout budget datasheet clean
+.PHONY: all venv sim corners mismatch unit signoff test model records gds layout budget datasheet clean
 
 all: test
 
@@ -50,7 +51,16 @@ gds:
 layout: gds
 	signoff extract signoff/pacsi_core.toml
 
-model budget datasheet:
+# The real-number model fitted from block runs at typical and compared in THD with the transistors
+model: $(PYTHON) gds
+	signoff sim signoff/pacsi.toml model --corner tt --out $(MODEL_RUN)
+	git describe --always --dirty > $(MODEL_RUN)/commit
+
+# Records too long for CI, from the parameters of the last make model, committed under runs/model
+records: $(PYTHON)
+	$(PYTHON) -m model.records $(MODEL_RUN)/spec/model/tt/model runs/model
+
+budget datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -288,10 +288,8 @@ def read_residue(parameters, held_ua, read_time_ns):
     return (parameters["keep_alive_ua"] - held_ua) * np.exp(-read_time_ns / read_tau(parameters, held_ua))
 
 
-def injection_spread_na(parameters):
-    grid = np.linspace(50, 150, 201)
-    values = polynomial(static_coefficients(parameters, "injection"), grid)
-    return float(np.ptp(values)) * 1e3
+def injection_over_range(parameters):
+    return polynomial(static_coefficients(parameters, "injection"), np.linspace(50, 150, 201))
 
 
 def figures(parameters):
@@ -301,7 +299,8 @@ def figures(parameters):
         ("offset_ua", parameters["static_0_ua"]),
         ("gain_error_pct", parameters["static_1_ua"] / 50 * 100),
         ("injection_ua", parameters["injection_0_ua"]),
-        ("injection_spread_na", injection_spread_na(parameters)),
+        ("injection_worst_ua", float(np.abs(injection_over_range(parameters)).max())),
+        ("injection_spread_na", float(np.ptp(injection_over_range(parameters))) * 1e3),
         ("sense_loss_ua", parameters["loss_0_ua"]),
     ]
     found += [(f"fine_tau_{int(memory)}_ns", tau) for memory, tau in fine]

@@ -208,3 +208,15 @@ def test_model_thd_takes_the_samples_after_settling():
     assert fit.model_thd(held) == pytest.approx(-60, abs=0.01)
     with pytest.raises(MeasurementError, match="not 72"):
         fit.model_thd(held[:-1])
+
+
+def test_figures_of_known_parameters():
+    values = dict.fromkeys(fit.MODEL_NAMES, 0.0) | {"static_0_ua": -0.13, "static_1_ua": -0.1, "injection_0_ua": -0.6, "injection_1_ua": 0.2}
+    values |= {"fine_taus": np.array([[150, 3.5], [200, 3.0], [250, 2.8]]), "fine_exponent": 0.44, "read_tau_ns": 4.6}
+    found = dict(fit.figures(values))
+    assert found["offset_ua"] == pytest.approx(-0.13)
+    assert found["gain_error_pct"] == pytest.approx(-0.2)
+    # The injection is largest at 50 uA, -0.8 uA, and spans 0.4 uA
+    assert found["injection_worst_ua"] == pytest.approx(0.8)
+    assert found["injection_spread_na"] == pytest.approx(400)
+    assert found["fine_tau_250_ns"] == pytest.approx(2.8)

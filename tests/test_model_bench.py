@@ -1,0 +1,51 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from figures import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+def test_thd_deck_is_the_thd_bench_on_the_given_netlist():
+    deck = bench.thd_deck(Path("/h.spice"), Path("/n.spice"), "CELLS\n")
+    body = (ROOT / "benches" / "thd.sp").read_text()
+    assert deck.startswith("* pacsi THD")
+    assert deck.index('.include "/h.spice"') < deck.index('.include "/n.spice"') < deck.index("CELLS")
+    for line in ("isense 0 sense sin(100u 25u 1.09375e6)", ".options reltol=1e-6 vntol=1e-7", "wrdata thd.dat"):
+        assert line in body and line in deck
+    assert "rsense sense 0 100k" in deck and "vclk clk_src 0 pulse" in deck
+    assert ".param vdd=1.8" not in deck and "../cells/pacsi.spice" not in deck
+    assert deck.index(".control") < deck.index("set num_threads=1") < deck.index("tran ")
+
+
+def test_thd_deck_refuses_a_changed_bench(tmp_path, monkeypatch):
+    changed = tmp_path / "thd.sp"
+    changed.write_text((ROOT / "benches" / "thd.sp").read_text().replace(".include fixture.spice\n", ""))
+    monkeypatch.setattr(bench, "THD_DECK", changed)
+    with pytest.raises(MeasurementError, match="two includes"):
+        bench.thd_deck(Path("/h.spice"), Path("/n.spice"), "")
+
+
+def test_phased_top_drops_the_generator_and_takes_its_phases():
+    phased = bench.phased_top((ROOT / "cells" / "pacsi.spice").read_text())
+    assert phased.split("\n")[0] == ".subckt pacsi_phased vdd vss iref in out p1c p1 p2 p2b p2d"
+    assert "pacsi_clkgen" not in phased and "cp1c p1c vss 10f" in phased
+    assert phased.rstrip().endswith(".ends pacsi_phased")
+    with pytest.raises(MeasurementError, match="pacsi_clkgen"):
+        bench.phased_top(".subckt pacsi vdd vss iref in out clk\nxcore a b pacsi_core\n.ends pacsi\n")
+
+
+def test_block_decks_hold_every_level():
+    gates = {level: {"vgc": 0.65, "vgf": 0.66} for level in bench.fit.LEVELS_UA}
+    read = bench.static_deck(Path("/h"), Path("/n"), "", "read", gates)
+    assert read.count("\nop\n") == len(bench.fit.LEVELS_UA)
+    assert "vp2 p2 0 dc {vdd}" in read and "vgc xdut.xcore.gc 0 dc {level_vgc}" in read
+    fine = bench.fine_deck(Path("/h"), Path("/n"), "")
+    assert [f"wrdata fine_{level}.dat" in fine for level in (50, 100, 150)] == [True] * 3
+    staircase = bench.staircase_deck(Path("/h"), Path("/n"), "")
+    assert "1.102e-06 62.5u" in staircase and "2.903e-06 150u" in staircase
