@@ -46,12 +46,15 @@ def provenance(path, run_folder, parameters, thd, frequency):
     commit_file = Path(run_folder).parents[3] / "commit"
     commit = commit_file.read_text().strip() if commit_file.is_file() else "not recorded"
     values = fit.read_values(parameters, fit.MODEL_NAMES)
+    rows = Path(run_folder).parents[3] / "spec" / "values.csv"
+    delta = [line.split(",")[2] for line in rows.read_text().split("\n")[1:] if line.startswith("model_thd,")] if rows.is_file() else []
+    agreement = f"In that run the model's THD lay {float(delta[0]):.2f} dB from the transistors' (row model_thd)." if delta else "That run left no figure of the row model_thd."
     lines = [
         "# Records of the real-number model",
         "",
         "These records come from the real-number model in Verilator, not from transistors. `make records` wrote them",
         f"with model/records.py from the parameters that `make model` fitted at typical in the run `{Path(run_folder).parents[3]}`,",
-        f"made at commit {commit}. Every record takes 100 uA of bias and 8 periods to settle, as the thd bench does.",
+        f"made at commit {commit}. {agreement} Every record takes 100 uA of bias and 8 periods to settle, as the thd bench does.",
         "",
         "| Record | Stimulus |",
         "|---|---|",

@@ -2,7 +2,7 @@
 
 These records come from the real-number model in Verilator, not from transistors. `make records` wrote them
 with model/records.py from the parameters that `make model` fitted at typical in the run `build/model`,
-made at commit e4a89a0. Every record takes 100 uA of bias and 8 periods to settle, as the thd bench does.
+made at commit e4a89a0. In that run the model's THD lay 0.22 dB from the transistors' (row model_thd). Every record takes 100 uA of bias and 8 periods to settle, as the thd bench does.
 
 | Record | Stimulus |
 |---|---|
