@@ -114,4 +114,4 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The fit skips the same start-up periods as the injection bench before it looks for levels.
    * - With the fine capacitor left out, the model's THD was -67.4 dBc against the transistors' -64.0 dBc, 3.4 dB apart, in a hand run of the model bench at commit 78e3957 with the fine-capacitor fault's patch applied
      - The fitted fine time constant halved (3.04 to 1.49 ns at 200 uA of memory current), and the part of the model's THD that the fall of this time constant with current adds went from -64.5 to -71.0 dBc, in hand runs of the fitted model with and without that fall, while the transistors' THD did not move. So the transistors hold a distortion that the model lacks, at least once the capacitor is gone. It changes with frequency: a hand run of the thd bench's deck at 156.25 kHz on the extracted core of commit e4a89a0 gave -79.8 dBc, where the model's record gives -74.5 dBc.
-     - Not found yet. One candidate is that at the sampling instant the fine memory also carries the input's change over epsilon, which a static staircase does not hold, so that Sf's injection, about ten times larger without the capacitor, then follows the input's slope. On the design the model lies 0.22 dB from the transistors in the run of ``make model`` at commit e4a89a0, and most of the model's THD there is the fall of the fine time constant with current. The fault is caught by the model's injection row, and its THD row misses too.
+     - Not found yet. One candidate is that at the sampling instant the fine memory also carries the input's change over epsilon, which a static staircase does not hold, so that Sf's injection, about ten times larger without the capacitor, then follows the input's slope. On the design the model lies 0.22 dB from the transistors in the run of ``make model`` at commit e4a89a0, and most of the model's THD there is the fall of the fine time constant with current. A hand run of the thd bench's deck at 2.03 MHz on the same extracted core gave -58.0 dBc, where the model's record gives -59.0 dBc, so the model follows the transistors' rise with frequency on the design. The fault is caught by the model's injection row, and its THD row misses too.
