@@ -1,5 +1,4 @@
-"""Records too long for CI, from the model that the model bench fitted: THD against amplitude and
-frequency, and a 1024-sample spectrum."""
+"""The model's records too long for CI, from the parameters that the model bench fitted."""
 
 import sys
 from pathlib import Path
