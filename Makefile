@@ -3,8 +3,9 @@ PYTHON := .venv/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := build/signoff/sim
+MODEL_RUN := build/model
 
-.PHONY: all venv sim corners mismatch unit signoff test model gds layout budget datasheet clean
+.PHONY: all venv sim corners mismatch unit signoff test model records gds layout budget datasheet clean
 
 all: test
 
@@ -50,8 +51,14 @@ gds:
 layout: gds
 	signoff extract signoff/pacsi_core.toml
 
-model:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# The real-number model fitted from block runs at typical and compared in THD with the transistors
+model: $(PYTHON) gds
+	signoff sim signoff/pacsi.toml model --corner tt --out $(MODEL_RUN)
+	git describe --always --dirty > $(MODEL_RUN)/commit
+
+# Records too long for CI, from the parameters of the last make model, committed under runs/model
+records: $(PYTHON)
+	$(PYTHON) -m model.records $(MODEL_RUN)/spec/model/tt/model runs/model
 
 # Error budget at tt: one signoff sim run a bench, two at a time, each stamped with its commit
 BUDGET := build/budget
@@ -80,7 +87,7 @@ datasheet: $(PYTHON) | $(MODEL_RECORDS) build/signoff/pacsi/report.json build/si
 	$(PYTHON) -m figures.datasheet doc/datasheet.rst
 
 $(MODEL_RECORDS):
-	@echo "make datasheet: $@ is missing, run make model"; exit 1
+	@echo "make datasheet: $@ is missing, run make model and then make records"; exit 1
 
 build/signoff/%/report.json: | $(PYTHON)
 	test -f build/gds/pacsi_core.gds || $(MAKE) gds
