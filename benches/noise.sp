@@ -19,11 +19,9 @@ rgc_force gc_force xdut.xcore.gc 1e15 noisy=0
 vgf_force gf_force 0 dc 0
 rgf_force gf_force xdut.xcore.gf 1e15 noisy=0
 
-* The read part is the cell's output current into an ac ground, as a voltage since .noise
-* takes no current output. The 1 F keeps the comparator diode's own noise out of vout, and
-* the post script shapes the current by the diode's resistance and 0.5 pF.
-hout nout 0 vout 1
-cshort load 0 1
+* The read part is the current that the comparator copies from its diode, v(load) over the
+* diode's resistance, so the load's 0.5 pF and any network that the cell puts on out shape it.
+* The diode's own noise is the comparator's, and the post script leaves it out device by device.
 itest 0 load dc 0
 
 .control
@@ -48,6 +46,7 @@ wrdata noise_sample.dat onoise_spectrum
 
 * Each device's integral of v(gf), for the breakdown that the post script prints
 setplot noise2
+echo sampled part by device
 print all
 
 * Read, memory gates held
@@ -56,8 +55,10 @@ alter vclk dc = 0
 tf v(load) itest
 let load_resistance = transfer_function
 print load_resistance
-noise v(nout) isense dec 20 100k 100G
-setplot noise3
-wrdata noise_read.dat onoise_spectrum
+noise v(load) isense dec 20 100k 100G 1
+echo read part by device
+print all
+setplot previous
+wrdata noise_read.dat onoise_spectrum onoise.m.xload.msky130_fd_pr__nfet_01v8
 .endc
 .end

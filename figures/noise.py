@@ -39,16 +39,17 @@ def sampled_noise(frequency, gate_density, gm):
     return gm * integrate(frequency, gate_density)
 
 
-def into_load(frequency, density, resistance, capacitance):
-    """Current noise that reaches the load's resistance, from the cell's short-circuit output noise.
-
-    The comparator stand-in is a resistance (its diode, 1/gm) in parallel with a capacitance,
-    so the current in the resistance is the cell's current low-passed at 1/(2 pi R C).
-    """
-    if not resistance > 0 or not capacitance > 0:
-        raise MeasurementError(f"the load is {resistance} Ohm with {capacitance} F, not a positive R and C")
-    frequency = np.asarray(frequency, float)
-    return np.asarray(density) / np.sqrt(1 + (2 * np.pi * frequency * resistance * capacitance) ** 2)
+def without(density, part):
+    """Density with one uncorrelated part taken out: the root of the difference of the squares."""
+    density, part = np.asarray(density, float), np.asarray(part, float)
+    if density.shape != part.shape:
+        raise MeasurementError("a noise density and its part have different lengths")
+    if not (np.all(np.isfinite(density)) and np.all(np.isfinite(part))) or np.any(density < 0) or np.any(part < 0):
+        raise MeasurementError("a noise density or its part is negative or not finite")
+    # ngspice writes nine digits, so a part that nearly fills the density may exceed it by a rounding
+    if np.any(part > density * (1 + 1e-6)):
+        raise MeasurementError("a noise part exceeds the density that holds it")
+    return np.sqrt(np.maximum(density**2 - part**2, 0.0))
 
 
 def total(sampled, read):
