@@ -24,28 +24,26 @@ xccin vcin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the hold 
 * its current is folded into the vmg diode. Above the crossover, whatever noise reaches vmg
 * goes to the output, so the fold and its copy run at a low g_m/I and copy one to one.
 xmshin lsin lsin ain ain sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ level shift diode, PMOS like the sense device so the trip tracks it
-xmshbin1 lsin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies of the vbn master, 20 uA like the output side's, since the level shift's noise reaches vmg through the sense
-xmshbin2 lsin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp1 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ about 0.3 V overdrive, sets ain about 0.3 V under vdd; short, so that the lsin pole stays well above the crossover
-xmp2 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xmp3 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xmp4 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xmfold1 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, for a low g_m/I, since the fold's noise reaches vmg above the crossover
-xmfold2 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmfold3 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmfold4 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmg vmg fold vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copies the fold once, so that the fold's and the sense's noise reach vmg undoubled
+xmshbin lsin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, equal to the output side's
+xmp1 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.35 V overdrive, sets ain about 0.35 V under vdd; W/L 7, since the fold carries the vmg diode's current, and 0.7 um long, so that the lsin pole stays above the crossover
+xmp2 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp3 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp4 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmfold1 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ about 0.27 V overdrive, for a low g_m/I, since the fold's noise reaches vmg above the crossover
+xmfold2 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmfold3 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmfold4 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmg vmg fold vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ copies the fold once, so that the fold's and the sense's noise reach vmg undoubled
 xmd vmg vmg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ carries about the input's current, short for a small gate
-xcain1 ain vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ 1.9 pF, crossover 30 to 55 MHz under the vmg pole; more slows the read's settling
-xcain2 ain vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
+xcain1 ain vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 $ 2.2 pF, crossover near 40 MHz under the vmg pole; more slows the read's settling at ss_hot
+xcain2 ain vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 * Output cascode and its amplifier, one finger of the sense stage, so aout settles where ain does
 xmcout out vcout aout aout sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ wide, body on source, so vcout stays above 0.15 V at ss_cold
 xmshout lsout lsout aout aout sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmshbout1 lsout vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmshbout2 lsout vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpout vcout lsout vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ one sense finger
-xmnout vcout fold vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one fold finger
+xmshbout lsout vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpout vcout lsout vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sense finger
+xmnout vcout fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ one fold finger
 xccout vcout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the output cascode loop, the cascode gate itself is bootstrapped
 
 * Read filter
