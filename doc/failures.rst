@@ -109,3 +109,15 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - The coarse-phase fault patch no longer applied after a comment line was added to the memory cell
      - The patch has no context lines, so it names the line number of Sc, and the new line moved Sc down by one.
      - The hunk names the new line. The fault ran and was caught in CI.
+   * - The read part taken as the current into the load diode read 399 nA at tt, in a hand run on the first cut's mirror
+     - The diode's gate capacitance takes part of the cell's output current at high frequency, and the output cascode's noise from its body resistances rises towards 100 GHz, so the current into the diode carried noise that the comparator never copies.
+     - The read part is v(load) over the diode's resistance, with the diode's own noise left out device by device. It reads 247.1 nA at tt on the first cut's mirror.
+   * - Settling at ss_hot was 6.4 uA with a 4 ns low-pass on the output devices' gates from kit parts
+     - The 10 pF loads ``vmg`` through the 410 Ohm of the filter, well under the 1.2 kOhm of the ``vmg`` diode, so the gate loop's response peaked by 1.34 at 16 MHz. A resistor large enough to leave ``vmg`` alone puts about 60 nA of kT/C noise on the output.
+     - Not kept. The read's last pole is 1.5 pF of MIM on ``out``, and the gate drive's noise is cut at its devices.
+   * - The mirror's phase margin at ff_hot fell to 45.3 degrees with 1.9 pF on ``ain``
+     - The smaller capacitance raised the gate loop's crossover towards the pole of ``lsin``, which the sense's gates load.
+     - The sense is 5/0.7 instead of 7/1 and ``ain`` carries 2.2 pF, which gives 52.5 degrees in the run of commit bd9d8d7.
+   * - Held minus input at ss_cold reached 2.40 uA, against 1.19 uA before, with the level shift at 20 uA and a 3.5/0.5 sense (commit 1439cf2)
+     - Runs that change one part at a time show that the 1.5 pF on ``out`` costs nothing and that the doubled level shift and the short sense each add to the error. With the fold copied once, a 7/1 sense and the level shift at 10 uA, it was 1.24 uA. What inside them moves the held current was not isolated further.
+     - The level shift is back at 10 uA and the sense is 5/0.7, which gives 1.32 uA at ss_cold. The runs are listed in the noise row's record.

@@ -13,3 +13,26 @@ The noise row limits the output noise at 125 C to 100 nA rms, as an estimate fro
 Most of the read part comes from the devices that drive the mirror gate `vmg` (the fold mirror, the current doubler, the level shift and the `vmg` diode). Above the gate loop's crossover their noise reaches the output device, and the load passes it up to its 220 MHz pole. Filtering the output gates alone removes half of it but lags the output behind the input side, which breaks settling. The sampled part alone, 115 to 126 nA, is over the limit too, and about half of it is the memory's flicker noise from 100 kHz up, which the integral of the plan counts in full. Neither part is shown out of reach: the next attempts are a lower-noise gate drive for the mirror and more capacitance on the fine gate.
 
 Attempt 4 is the core's share, sized before the core was drawn. The sampled part fell from 115 to 126 nA to 78 to 87 nA but stays over its 55 nA share. In the breakdown of the CI run at tt, the ten memory fingers give 20.4 nA each, 65 nA together, nearly all of it channel thermal noise, then one switch with 17.4 nA and the fingers of the reference devices with 15 to 16 nA each (extraction renumbers the devices, so the breakdown names them x1, x2 and so on). For the white part the sampled noise goes as kT (gamma sum(g_m) + g_mf) / tau_f, and tau_f is already at about epsilon / 5. What is left is a lower g_m/I of the memory, which needs more Vgs, while `sum` already sits at 0.715 V against its 0.75 V row at ss_cold. In hand runs at tt on the schematic of the same working tree, with 0, 4 and 6 pF on `vbp`, the sampled part was 108.6, 88.4 and 85.7 nA. The read part is the next issue's.
+
+## Attempts on the read path
+
+From attempt 5 the noise bench reads the read part as the current that the comparator copies, v(load) over the diode's resistance with the real diode and 0.5 pF, and leaves out the diode's own noise device by device. A network that the cell puts on `out` is then seen. On the first cut's output mirror this measure gives a read part of 247.1 nA at tt, where the former one gave 251.7 nA (`signoff sim signoff/pacsi.toml noise --corner tt --out build/b_n_tt`, commit 2a21515 with the mirror of commit ceb9fe6). Attempts 5 to 9 are hand runs of the working tree on commit 2a21515, each with `signoff sim signoff/pacsi.toml BENCH --corner CORNER --out build/FOLDER`, or with a copy of the noise bench in build/scratch that swaps the mirror for a variant with ideal parts. The read part is given at tt, at ss (ss_cold and ss_hot run the row at the same 125 C and supply, so their figures are equal) and at ff_hot, settling at ss_hot, and the phase margin of the mirror's loops at ff_hot.
+
+| Attempt | Change | Read part tt / ss / ff_hot | Settling at ss_hot | Mirror phase margin | Outcome |
+|---|---|---|---|---|---|
+| 5 | low-pass on the output devices' gates from kit parts, a res_high_po of 410 Ohm and 10.1 pF of MIM to vdd (4.1 ns), and 1 pF on `out` | not run; with ideal parts and no capacitor on `out`, 125, 120 and 115 nA at tt for 3, 4 and 5 ns (build/scratch) | 6425 nA (its folder was reused by attempt 7) | not run | not kept |
+| 6 | a capacitor on `out` alone | with an ideal capacitor, 181, 144 and 121 nA at tt for 1, 2 and 3 pF (build/scratch) | 333 nA with 2 pF of MIM (build/co2_s_sshot) | not run | not kept |
+| 7 | the fold copied once into the `vmg` drive (fold 3/1.5, xmg 12/1.5, sense 7/1), the level shift at 20 uA, 1 pF on `out` | 144.8 nA at tt (build/a5_n_tt); 165.6 nA with 0.5 pF (build/a5h_n_tt) | 190 nA (build/a5_s_sshot); 176 nA with 0.5 pF (build/a5h_s_sshot) | 53.7 deg (build/a5_st_ffhot) | superseded |
+| 8 | as 7 with 1.9 pF on `ain` and 1.5 pF on `out` | 134.5 / 124.7 / 144.5 nA (build/a7_n_*) | 168 nA (build/g_21.6_27.4_s_sshot) | 45.3 deg (build/a7_st_ffhot) | not kept, the margin within 1 % of its row |
+| 9 | as 8 with a sense of 3.5/0.5, committed as 1439cf2 | 125.4 / 116.5 / 134.6 nA (build/a10_n_*) | 172 nA (build/a10_s_sshot) | 54.6 deg (build/a10_st_ffhot) | not kept: held minus input 2.40 uA at ss_cold (build/f_function_sscold) |
+| 10 | the fold copied once at W/L 3.5 (3.5/1, xmg 14/1), a sense of 5/0.7, the level shift at 10 uA, 2.2 pF on `ain`, 1.5 pF on `out`, commit bd9d8d7 | 135.4 / 127.0 / 144.1 nA (build/final_noise_*) | 164.7 nA (build/final_settling_ss_hot) | 52.5 deg (build/final_stability_ff_hot) | missed, kept |
+
+With attempt 10 the row reads 158.6 nA at tt, 148.9 nA at ss_cold and ss_hot and 168.4 nA at ff_hot, against 256 to 273 nA before. The sampled part is unchanged, 77.7 to 87.2 nA.
+
+Three side runs explain the choices. In attempt 5 the 10 pF loads `vmg` through the 410 Ohm, well under the 1.2 kOhm of the `vmg` diode, so the gate loop's closed-loop response peaked by 1.34 at 16 MHz in a hand ac run. A resistor large enough to leave `vmg` alone, 4 kOhm with 1 pF for 4 ns, puts a kT/C of about 70 uV on the gates, which the output devices' 0.9 mS turn into about 60 nA. On `ain`, 3.7 and 5.0 pF gave read parts of 138 and 135 nA at tt in hand runs but settling of 373 and 1167 nA at ss_hot (build/ca30.6_s_sshot, build/ca35.4_s_sshot), and a 2 kOhm res_high_po in series with the `ain` capacitors gave 113.5 nA at tt (build/z1_n_tt) but 410 nA of settling (build/z1_s_sshot). Held minus input at ss_cold, whose row allows 2 uA and which read 1.19 uA on the first cut, took 1.19 uA with 1.5 pF on `out` alone (build/fD_function_sscold, in a second copy of the working tree), 1.75 uA with the sizes of attempt 8 and no capacitor (build/fC_function_sscold), 1.24 uA with the level shift back at 10 uA (build/fF1_function_sscold) and 1.32 uA in attempt 10 (build/fH_function_sscold, in a second copy of the working tree).
+
+### The floor
+
+In attempt 10 at tt the read part's devices add to 135 nA. The core's devices give 76 nA of it (82 nA at ff_hot), nearly all the memory fingers' channel noise during the read, and the mirror's give 111 nA: the level shift's bias 49 nA, the fold 45 nA, its copy xmg 44 nA, the level shift 43 nA, the output devices 34 nA, the `vmg` diode 30 nA, the input devices 29 nA and the sense 27 nA. Whatever current noise reaches `vmg` goes to the output above the gate loop's crossover at about the ratio of the output devices' g_m to the `vmg` diode's, which is fixed near one by their currents, so the drive's noise has a floor of about the diode's own noise over the band from the crossover to the `vmg` pole. Settling sets that band. A larger capacitance on `ain` lowers the crossover and slows the read past 200 nA at ss_hot, and a capacitance on `out` past 1.5 pF slows the diode at 50 uA and ss_hot.
+
+The core's share alone is out of reach of the read path. In a hand run on the first cut (build/scratch), the core's density in the read part was about 10 pA per root hertz at 10 MHz, and its part from 100 kHz to 10 MHz, mostly flicker, 46 nA. We take 9.5 pA per root hertz for its white part. Two equal poles that settle a 50 uA step to 30 nA in the 45 ns of the read have 4.7 ns each and a noise bandwidth of 27 MHz, which passes 49 nA of the white part, so the core alone gives at least 67 nA of read part. With the sampled part at 87 nA at ff_hot, the row would read at least 110 nA there with a noiseless mirror. The row stays missed with its best figure, 168.4 nA at ff_hot. One fact bears on the estimate itself: the memory fingers give both parts, and for noise well below the sample rate the noise held at sampling and the noise added during the read come from the same devices and cancel in the held current, which two separate .noise states cannot show.
