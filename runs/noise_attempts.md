@@ -27,12 +27,12 @@ From attempt 5 the noise bench reads the read part as the current that the compa
 | 9 | as 8 with a sense of 3.5/0.5, committed as 1439cf2 | 125.4 / 116.5 / 134.6 nA (build/a10_n_*) | 172 nA (build/a10_s_sshot) | 54.6 deg (build/a10_st_ffhot) | not kept: held minus input 2.40 uA at ss_cold (build/f_function_sscold) |
 | 10 | the fold copied once at W/L 3.5 (3.5/1, xmg 14/1), a sense of 5/0.7, the level shift at 10 uA, 2.2 pF on `ain`, 1.5 pF on `out`, commit bd9d8d7 | 135.4 / 127.0 / 144.1 nA (build/final_noise_*) | 164.7 nA (build/final_settling_ss_hot) | 52.5 deg (build/final_stability_ff_hot) | missed, kept |
 
-With attempt 10 the row reads 158.6 nA at tt, 148.9 nA at ss_cold and ss_hot and 168.4 nA at ff_hot, against 256 to 273 nA before. The sampled part is unchanged, 77.7 to 87.2 nA.
+With attempt 10 the row reads 158.6 nA at tt, 148.9 nA at ss_cold and ss_hot and 168.4 nA at ff_hot, against 256 to 273 nA before. The sampled part is unchanged, 77.7 to 87.2 nA. In runs of the same commit, settling is 50.3 nA at ss_cold, 112.9 nA at ff_hot and 122.8 nA at ff_hot and 1.71 V, held minus input 1.00 uA at tt and 1.32 uA at ss_cold, power 1.164 mW at tt, THD -63.5 dBc at tt and -62.2 dBc at ss_cold, and the offset -3.47 uA at tt over 30 seeded samples (build/final_*).
 
-Three side runs explain the choices. In attempt 5 the 10 pF loads `vmg` through the 410 Ohm, well under the 1.2 kOhm of the `vmg` diode, so the gate loop's closed-loop response peaked by 1.34 at 16 MHz in a hand ac run. A resistor large enough to leave `vmg` alone, 4 kOhm with 1 pF for 4 ns, puts a kT/C of about 70 uV on the gates, which the output devices' 0.9 mS turn into about 60 nA. On `ain`, 3.7 and 5.0 pF gave read parts of 138 and 135 nA at tt in hand runs but settling of 373 and 1167 nA at ss_hot (build/ca30.6_s_sshot, build/ca35.4_s_sshot), and a 2 kOhm res_high_po in series with the `ain` capacitors gave 113.5 nA at tt (build/z1_n_tt) but 410 nA of settling (build/z1_s_sshot). Held minus input at ss_cold, whose row allows 2 uA and which read 1.19 uA on the first cut, took 1.19 uA with 1.5 pF on `out` alone (build/fD_function_sscold, in a second copy of the working tree), 1.75 uA with the sizes of attempt 8 and no capacitor (build/fC_function_sscold), 1.24 uA with the level shift back at 10 uA (build/fF1_function_sscold) and 1.32 uA in attempt 10 (build/fH_function_sscold, in a second copy of the working tree).
+Side runs explain the choices. In attempt 5 the 10 pF loads `vmg` through the 410 Ohm, well under the 1.2 kOhm of the `vmg` diode, so the gate loop's closed-loop response peaked by 1.34 at 16 MHz in a hand ac run. A resistor large enough to leave `vmg` alone, 4 kOhm with 1 pF for 4 ns, puts a kT/C of about 70 uV on the gates, which the output devices' 0.9 mS turn into about 60 nA. On `ain`, 3.7 and 5.0 pF gave read parts of 138 and 135 nA at tt in hand runs but settling of 373 and 1167 nA at ss_hot (build/ca30.6_s_sshot, build/ca35.4_s_sshot), and a 2 kOhm res_high_po in series with the `ain` capacitors gave 113.5 nA at tt (build/z1_n_tt) but 410 nA of settling (build/z1_s_sshot). Held minus input at ss_cold, whose row allows 2 uA and which read 1.19 uA on the first cut, took 1.19 uA with 1.5 pF on `out` alone (in a second copy of the working tree, since removed), 1.75 uA with the sizes of attempt 8 and no capacitor (build/fC_function_sscold), 1.24 uA with the fold at W/L 3.5, a 7/1 sense and the level shift back at 10 uA (build/fF1_function_sscold) and 1.32 uA in attempt 10 (build/final_function_ss_cold).
 
 ### The floor
 
-In attempt 10 at tt the read part's devices add to 135 nA. The core's devices give 76 nA of it (82 nA at ff_hot), nearly all the memory fingers' channel noise during the read, and the mirror's give 111 nA: the level shift's bias 49 nA, the fold 45 nA, its copy xmg 44 nA, the level shift 43 nA, the output devices 34 nA, the `vmg` diode 30 nA, the input devices 29 nA and the sense 27 nA. Whatever current noise reaches `vmg` goes to the output above the gate loop's crossover at about the ratio of the output devices' g_m to the `vmg` diode's, which is fixed near one by their currents, so the drive's noise has a floor of about the diode's own noise over the band from the crossover to the `vmg` pole. Settling sets that band. A larger capacitance on `ain` lowers the crossover and slows the read past 200 nA at ss_hot, and a capacitance on `out` past 1.5 pF slows the diode at 50 uA and ss_hot.
+In attempt 10 at tt the read part's devices add to 135 nA. The core's devices give 76 nA of it (82 nA at ff_hot), most of it the memory fingers' channel noise during the read, and the mirror's listed devices 111 nA: the level shift's bias 49 nA, the fold 45 nA, its copy xmg 44 nA, the level shift 43 nA, the output devices 34 nA, the `vmg` diode 30 nA, the input devices 29 nA and the sense 27 nA. Whatever current noise reaches `vmg` goes to the output above the gate loop's crossover at about the ratio of the output devices' g_m to the `vmg` diode's, which is fixed near one by their currents, so the drive's noise has a floor of about the diode's own noise over the band from the crossover to the `vmg` pole. Settling sets that band. A larger capacitance on `ain` lowers the crossover and slows the read past 200 nA at ss_hot, and a capacitance on `out` past 1.5 pF slows the diode at 50 uA and ss_hot.
 
-The core's share alone is out of reach of the read path. In a hand run on the first cut (build/scratch), the core's density in the read part was about 10 pA per root hertz at 10 MHz, and its part from 100 kHz to 10 MHz, mostly flicker, 46 nA. We take 9.5 pA per root hertz for its white part. Two equal poles that settle a 50 uA step to 30 nA in the 45 ns of the read have 4.7 ns each and a noise bandwidth of 27 MHz, which passes 49 nA of the white part, so the core alone gives at least 67 nA of read part. With the sampled part at 87 nA at ff_hot, the row would read at least 110 nA there with a noiseless mirror. The row stays missed with its best figure, 168.4 nA at ff_hot. One fact bears on the estimate itself: the memory fingers give both parts, and for noise well below the sample rate the noise held at sampling and the noise added during the read come from the same devices and cancel in the held current, which two separate .noise states cannot show.
+The core's share alone is out of reach of the read path. In a hand run on the first cut (build/scratch), the core's density in the read part was about 10 pA per root hertz at 10 MHz, and its part from 100 kHz to 10 MHz, mostly flicker, 46 nA. We take 9.5 pA per root hertz for its white part. Two equal poles that settle a 50 uA step to 30 nA in the 45 ns of the read have 4.7 ns each and a noise bandwidth of 27 MHz, which passes 49 nA of the white part, so the core alone gives at least 67 nA of read part. With the sampled part at 87 nA at ff_hot, the row would read at least 110 nA there with a noiseless mirror. The row stays missed with its best figure, 168.4 nA at ff_hot. One fact bears on the estimate itself. The memory fingers give to both parts, and for noise well below the sample rate the noise that they leave on the held gates at sampling and the noise that they add during the read are nearly the same and cancel in the output, which two separate .noise states cannot show.
