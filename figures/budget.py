@@ -11,7 +11,7 @@ from figures import MeasurementError, noise
 from figures.held import after_periods, pairs, settled_pairs
 from figures.injection import staircase_levels
 from figures.post_function import STARTUP_PERIODS as FUNCTION_STARTUP
-from figures.post_noise import LOAD_CAPACITANCE, logged
+from figures.post_noise import logged, parts
 from figures.post_offset import SETTLE_PERIODS as OFFSET_SETTLE
 from figures.thd import harmonic_bins, thd_dbc
 from figures.waves import at, crossings, read
@@ -246,14 +246,8 @@ def harmonic_amplitude(ratio, amplitude):
 
 def noise_rms(folder):
     """The noise bench's sampled and read parts added in rms, in amperes, an estimate from .noise."""
-    folder = Path(folder)
-    gate = read(folder / "noise_sample.dat")
-    output = read(folder / "noise_read.dat")
-    gm = 1 / logged(folder / "run.log", "gf_transimpedance")
-    sampled = noise.sampled_noise(gate["frequency"], gate["onoise_spectrum"], gm)
-    resistance = logged(folder / "run.log", "load_resistance")
-    shaped = noise.into_load(output["frequency"], output["onoise_spectrum"], resistance, LOAD_CAPACITANCE)
-    return noise.total(sampled, noise.integrate(output["frequency"], shaped))
+    sampled, readout, _, _ = parts(folder)
+    return noise.total(sampled, readout)
 
 
 # Run folders

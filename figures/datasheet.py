@@ -18,7 +18,7 @@ import numpy as np
 from figures import MeasurementError, noise
 from figures.held import pairs, settled_pairs
 from figures.post_function import STARTUP_PERIODS
-from figures.post_noise import LOAD_CAPACITANCE, logged
+from figures.post_noise import logged, read_density
 from figures.waves import read
 
 CONFIGURATIONS = ("pacsi", "pacsi_core")
@@ -326,8 +326,7 @@ def plot_noise(run, picture):
         gate = read(folder / "noise_sample.dat")
         output = read(folder / "noise_read.dat")
         gm = 1 / logged(folder / "run.log", "gf_transimpedance")
-        resistance = logged(folder / "run.log", "load_resistance")
-        shaped = noise.into_load(output["frequency"], output["onoise_spectrum"], resistance, LOAD_CAPACITANCE)
+        shaped = read_density(output, logged(folder / "run.log", "load_resistance"))
         axes.loglog(gate["frequency"], gm * np.abs(gate["onoise_spectrum"]), color=f"C{k}", lw=0.8, label=f"sampled, {folder.name}")
         axes.loglog(output["frequency"], np.abs(shaped), color=f"C{k}", lw=0.8, ls="--", label=f"read, {folder.name}")
     axes.set_xlabel("frequency (Hz)")

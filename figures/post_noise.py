@@ -78,22 +78,32 @@ def breakdown(text, scale, title, left_out=()):
     return lines, total * scale
 
 
-def measure():
-    folder = post.folder()
+def parts(folder):
+    """The sampled and read parts in amperes rms, with g_mf and the load's resistance."""
     log = folder / "run.log"
     gate = read(folder / "noise_sample.dat")
     output = read(folder / "noise_read.dat")
     gm = 1 / transimpedance(log)
     resistance = logged(log, "load_resistance")
-    sampled_text, read_text = sections(log)
-
     sampled = noise.sampled_noise(gate["frequency"], gate["onoise_spectrum"], gm)
+
+    readout = noise.integrate(output["frequency"], read_density(output, resistance))
+    return sampled, readout, gm, resistance
+
+
+def read_density(output, resistance):
+    """The read part's density in A/sqrt(Hz): v(load) over the diode's resistance, without the diode's own noise."""
+    return noise.without(output["onoise_spectrum"], output[f"onoise.{LOAD_DEVICE}"]) / resistance
+
+
+def measure():
+    folder = post.folder()
+    sampled, readout, gm, resistance = parts(folder)
+    sampled_text, read_text = sections(folder / "run.log")
+
     sampled_lines, _ = breakdown(sampled_text, gm, f"sampled part by device in held current (g_mf {gm * 1e3:.4g} mS)")
     print("\n".join(sampled_lines))
 
-    # The read part is v(load) over the diode's resistance, without the diode's own noise
-    cell = noise.without(output["onoise_spectrum"], output[f"onoise.{LOAD_DEVICE}"])
-    readout = noise.integrate(output["frequency"], cell) / resistance
     read_lines, summed = breakdown(read_text, 1 / resistance, f"read part by device in the load's current (R_load {resistance:.5g} Ohm)", [LOAD_DEVICE])
     print("\n".join(read_lines))
     if abs(summed - readout) > AGREEMENT * readout:

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from figures import MeasurementError, datasheet
+from figures.post_noise import LOAD_DEVICE
 from synthetic import record
 
 GIT = ("git", "-c", "user.name=pacsi", "-c", "user.email=pacsi@localhost", "-c", "commit.gpgsign=false")
@@ -173,9 +174,13 @@ def test_a_report_without_inputs_fails(tmp_path, monkeypatch):
 
 # The whole document, from synthetic runs of both configurations
 
-def spectrum(path, name):
+def spectrum(path, name, part=None):
+    """A one-pole density, and where a part is named, that part at half of it."""
     frequency = np.logspace(5, 11, 61)
-    path.write_text(f" frequency {name}\n" + "".join(f" {f:.10e} {1e-8 / (1 + f / 1e8):.10e}\n" for f in frequency))
+    density = 1e-8 / (1 + frequency / 1e8)
+    columns = [density] if part is None else [density, density / 2]
+    names = name if part is None else f"{name} {part}"
+    path.write_text(f" frequency {names}\n" + "".join(" ".join(f"{x:.10e}" for x in (f, *values)) + "\n" for f, *values in zip(frequency, *columns)))
 
 
 def whole_run(root, name, configuration):
@@ -211,7 +216,7 @@ def whole_run(root, name, configuration):
         noise.mkdir(parents=True, exist_ok=True)
         (noise / "cells.spice").write_text("* The cells of bench noise\n* pacsi_core, extracted by Magic\n")
         spectrum(noise / "noise_sample.dat", "onoise_spectrum")
-        spectrum(noise / "noise_read.dat", "onoise_spectrum")
+        spectrum(noise / "noise_read.dat", "onoise_spectrum", f"onoise.{LOAD_DEVICE}")
         (noise / "run.log").write_text("gf_transimpedance = 2.5e3\nload_resistance = 1.5e3\n")
 
 
@@ -232,7 +237,9 @@ def test_the_datasheet_from_synthetic_runs(tmp_path):
     for configuration in configurations.values():
         for row in configuration["rows"]:
             assert row.get("about", row["name"]) in text
-    assert "     - extracted core" in text and "     - model" not in text
+    model_rows = [row for configuration in configurations.values() for row in configuration["rows"]
+                  if row["figure"].startswith("model.") and row["name"] != "model_thd"]
+    assert "     - extracted core" in text and text.count("     - model\n") == len(model_rows) > 0
     assert "Settling bench at ss_hot" not in text
     for picture in datasheet.pictures_named(out).values():
         assert picture.is_file() and picture.stat().st_size > 1000

@@ -2,29 +2,29 @@
 
 These records come from the real-number model in Verilator, not from transistors. `make records` wrote them
 with model/records.py from the parameters that `make model` fitted at typical in the run `build/model`,
-made at commit e4a89a0. In that run the model's THD lay 0.22 dB from the transistors' (row model_thd). Every record takes 100 uA of bias and 8 periods to settle, as the thd bench does.
+made at commit dc019b4. In that run the model's THD lay 0.43 dB from the transistors' (row model_thd). Every record takes 100 uA of bias and 8 periods to settle, as the thd bench does.
 
 | Record | Stimulus |
 |---|---|
 | thd_amplitude.csv | 64 samples of 7 cycles at 1.09375 MHz, 5 to 50 uA of amplitude |
 | thd_frequency.csv | 64 samples of 1 to 31 cycles (156 kHz to 4.84 MHz), 25 uA of amplitude |
-| spectrum_1024.csv | 1024 samples of 113 cycles at 1.1035 MHz, 25 uA; THD -64.08 dBc |
+| spectrum_1024.csv | 1024 samples of 113 cycles at 1.1035 MHz, 25 uA; THD -63.84 dBc |
 
 | Parameter | Value |
 |---|---|
-| static_0_ua | -0.130562 |
-| static_1_ua | -0.103864 |
-| static_2_ua | -0.014843 |
-| injection_0_ua | -0.625685 |
-| injection_1_ua | -0.07584 |
-| injection_2_ua | -0.0273566 |
-| injection_3_ua | 0.00536487 |
+| static_0_ua | -0.158455 |
+| static_1_ua | -0.128264 |
+| static_2_ua | -0.0304636 |
+| injection_0_ua | -0.623471 |
+| injection_1_ua | -0.0413547 |
+| injection_2_ua | -0.0651691 |
+| injection_3_ua | 0.0133873 |
 | loss_0_ua | 6.91126 |
-| loss_1_ua | 0.299631 |
-| loss_2_ua | -0.0054038 |
+| loss_1_ua | 0.299632 |
+| loss_2_ua | -0.00540056 |
 | fine_tau_ns | 3.05891 |
 | fine_exponent | 0.437684 |
-| read_tau_ns | 4.59166 |
-| read_slope_ns | -1.09894 |
-| keep_alive_ua | 98.7486 |
+| read_tau_ns | 6.353 |
+| read_slope_ns | -1.32136 |
+| keep_alive_ua | 98.6936 |
 | j_ua | 100 |
