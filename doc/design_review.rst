@@ -180,3 +180,38 @@ The first cut met every binding row at the four corners except noise. Before the
      - minor
      - ``make sim`` names its run folder and plots from it, and CI runs it before ``make test``.
      - ``.ci/run``
+
+The quieter read path and the model
+-----------------------------------
+
+The read path was redesigned for the noise row, and the change had a review of its own by a reviewer who had no part in it and read only the specification, the plan and the output mirror's netlist with its fixture. The reviewer ran the op, settling, stability, function, THD and noise benches one at a time at the corners named below, on the working tree of commit ccba5a9. The injection and offset benches and any extraction of the mirror were not run in that review. The injection entry came from the CI run of commit b385239.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The read part stays at 127 to 144 nA against its share of 75 nA. At ss_hot the gate drive gives 94 nA of it, led by the level shift's bias (45.9 nA), the fold's copy xmg (41.7 nA) and the level shift (40.3 nA), since the sense fingers' g_m over the level shift's multiplies the bias noise by about three.
+     - serious
+     - None in this change. The 1.5 pF on ``out`` took the row at ss_hot from 216 to 149 nA, and a level shift at three times its current and width gave 143 nA. The floor analysis of the noise record puts the row at 110 nA or more at ff_hot with this core, so the row stays pending.
+     - noise row (pending), attempts 5 to 10 under ``runs/``
+   * - 26
+     - With the fold at a lower g_m/I, the one fold finger xmnout in the output cascode's amplifier sat 34 mV above its Vdsat at ss_cold and 150 uA, so ``aout`` settled 24.5 mV above ``ain``. The two-step cell's error gained a slope, and the injection ratio fell to 4.26 at ss_hot and 4.62 at ss_cold.
+     - serious
+     - The output cascode is a pfet_01v8_lvt, so ``vcout`` sits higher. The ratio is 8.11 at ss_cold and 7.61 at ss_hot in hand runs, and held minus input at ss_cold fell from 1.32 to 0.74 uA.
+     - injection row, function row at every corner
+   * - 27
+     - The 1.5 pF on ``out`` spends settling margin. At ss_hot a read of 50 uA leaves about 110 nA at the read instant, and the row reads 165 nA, against 141 nA without the capacitor.
+     - minor
+     - Kept, since the row holds with 35 nA to spare and the capacitor buys 67 nA of noise at ss_hot. The margin must also cover the mirror's wiring once it is drawn.
+     - settling row at every corner and at ff_hot and 1.71 V
+   * - 28
+     - With the fine capacitor left out, the model's THD moves 3.4 dB away from the transistors', while on the design the two agree within 1 dB at 1.09 and 2.03 MHz. The model misses a distortion mechanism that the fine memory's time constant hides.
+     - minor
+     - Open. It is a design failure note, and the model's row is judged on the design at typical.
+     - model_thd, model_injection and the fine_capacitor fault

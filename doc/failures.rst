@@ -127,3 +127,6 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - Held minus input at ss_cold reached 2.40 uA, against 1.19 uA before, with the level shift at 20 uA and a 3.5/0.5 sense (commit 1439cf2)
      - Runs that change one part at a time show that the 1.5 pF on ``out`` costs nothing and that the doubled level shift and the short sense each add to the error. With the fold copied once, a 7/1 sense and the level shift at 10 uA, it was 1.24 uA. What inside them moves the held current was not isolated further.
      - The level shift is back at 10 uA and the sense is 5/0.7, which gives 1.32 uA at ss_cold. The runs are listed in the noise row's record.
+   * - The injection ratio fell to 4.26 at ss_hot and 4.62 at ss_cold, against 5, in the CI run of commit b385239 with the quieter read path
+     - The two-step cell's error gained a slope of -4.6 to -6.9 nA per uA of input. The fold at its lower g_m/I raised the Vdsat of its one finger xmnout in the output cascode's amplifier, whose drain ``vcout`` sat 34 mV above it at ss_cold and 150 uA, so ``aout`` settled 24.5 mV away from ``ain`` and the output devices' Vds differed. The 1.5 pF on ``out`` added about 2 nA per uA of read settling at ss_hot.
+     - The output cascode xmcout is a pfet_01v8_lvt, so ``vcout`` sits higher. In hand runs of a copy of the working tree the ratio reads 8.11 at ss_cold and 7.61 at ss_hot, with settling 165 nA at ss_hot and noise unchanged. The injection row's spread counts any gain error, so a change to the read path runs the injection bench too.

@@ -36,3 +36,5 @@ Side runs explain the choices. In attempt 5 the 10 pF loads `vmg` through the 41
 In attempt 10 at tt the read part's devices add to 135 nA. The core's devices give 76 nA of it (82 nA at ff_hot), most of it the memory fingers' channel noise during the read, and the mirror's listed devices 111 nA: the level shift's bias 49 nA, the fold 45 nA, its copy xmg 44 nA, the level shift 43 nA, the output devices 34 nA, the `vmg` diode 30 nA, the input devices 29 nA and the sense 27 nA. Whatever current noise reaches `vmg` goes to the output above the gate loop's crossover at about the ratio of the output devices' g_m to the `vmg` diode's, which is fixed near one by their currents, so the drive's noise has a floor of about the diode's own noise over the band from the crossover to the `vmg` pole. Settling sets that band. A larger capacitance on `ain` lowers the crossover and slows the read past 200 nA at ss_hot, and a capacitance on `out` past 1.5 pF slows the diode at 50 uA and ss_hot.
 
 The core's share alone is out of reach of the read path. In a hand run on the first cut (build/scratch), the core's density in the read part was about 10 pA per root hertz at 10 MHz, and its part from 100 kHz to 10 MHz, mostly flicker, 46 nA. We take 9.5 pA per root hertz for its white part. Two equal poles that settle a 50 uA step to 30 nA in the 45 ns of the read have 4.7 ns each and a noise bandwidth of 27 MHz, which passes 49 nA of the white part, so the core alone gives at least 67 nA of read part. With the sampled part at 87 nA at ff_hot, the row would read at least 110 nA there with a noiseless mirror. The row stays missed with its best figure, 168.4 nA at ff_hot. One fact bears on the estimate itself. The memory fingers give to both parts, and for noise well below the sample rate the noise that they leave on the held gates at sampling and the noise that they add during the read are nearly the same and cancel in the output, which two separate .noise states cannot show.
+
+In the CI run of commit b385239 on a clean clone, attempt 10 read 158.6 nA at tt, 148.9 nA at ss_cold and ss_hot and 168.4 nA at ff_hot, as in the hand runs, but it cost the injection row (4.26 at ss_hot, 4.62 at ss_cold). The output cascode xmcout then became a pfet_01v8_lvt, which brought the ratio back without moving the noise (158.6 nA at tt in `signoff sim signoff/pacsi.toml noise --corner tt --out build/fix_noise_tt`, 168.4 nA at ff_hot in a copy of the working tree). The design failures explain it.
