@@ -11,17 +11,15 @@ from figures import MeasurementError, noise
 from figures.held import after_periods, pairs, settled_pairs
 from figures.injection import staircase_levels
 from figures.post_function import STARTUP_PERIODS as FUNCTION_STARTUP
+from figures.post_injection import LEVELS, STEP
+from figures.post_injection import STARTUP_PERIODS as STAIRCASE_STARTUP
 from figures.post_noise import logged, parts
 from figures.post_offset import SETTLE_PERIODS as OFFSET_SETTLE
+from figures.post_thd import CYCLES, SAMPLES
+from figures.post_thd import SETTLE_PERIODS as THD_SETTLE
 from figures.thd import harmonic_bins, thd_dbc
 from figures.waves import at, crossings, read
 
-LEVELS = 11
-STEP = 10e-6
-STAIRCASE_STARTUP = 4
-THD_SETTLE = 8
-SAMPLES = 64
-CYCLES = 7
 FIT_DEGREE = 5
 
 # The held gates are read 1 ns before p1c starts to fall, as the input is, and 0.5 ns after
@@ -414,7 +412,7 @@ def table(header, rows, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header, *rows]:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines += [f"     - {cell}" if cell != "" else "     -" for cell in row[1:]]
     return lines
 
 

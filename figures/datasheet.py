@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from figures import MeasurementError, noise
+from figures.budget import conditions, table
 from figures.held import pairs, settled_pairs
 from figures.post_function import STARTUP_PERIODS
 from figures.post_noise import logged, read_density
@@ -251,17 +252,10 @@ def corner_folders(run, bench):
     return folders
 
 
-def vdd_of(folder):
-    found = re.search(r"(?m)^\* run at \S+, ([\d.]+) V", need(Path(folder) / "run.sp", "the run's deck is missing").read_text(errors="replace"))
-    if not found:
-        raise MeasurementError(f"{folder}/run.sp does not say its supply")
-    return float(found[1])
-
-
 def plot_held_error(run, picture):
     figure, axes = plt.subplots(figsize=PICTURE)
     for folder in corner_folders(run, "function"):
-        _, inputs, held = settled_pairs(read(folder / "function.dat"), vdd_of(folder), STARTUP_PERIODS)
+        _, inputs, held = settled_pairs(read(folder / "function.dat"), conditions(folder)[1], STARTUP_PERIODS)
         order = np.argsort(inputs)
         axes.plot(inputs[order] * 1e6, (held - inputs)[order] * 1e6, "o", ms=2.5, label=folder.name)
     axes.set_xlabel("input (uA)")
@@ -306,7 +300,7 @@ def worst_corner(found, row):
 def plot_settling(run, corner, picture):
     folder = Path(run["folder"]) / "spec" / "settling" / corner
     wave = read(folder / "settling.dat")
-    vdd = vdd_of(folder)
+    vdd = conditions(folder)[1]
     instants, inputs, held = pairs(wave, vdd)
     figure, axes = plt.subplots(figsize=PICTURE)
     axes.plot(wave["time"] * 1e6, wave["i(vout)"] * 1e6, lw=0.6, color="0.5", label="i(out)")
@@ -346,14 +340,6 @@ def save(figure, picture):
 
 def number(value):
     return "" if value is None else f"{value:.4g}"
-
-
-def table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" if cell != "" else "     -" for cell in row[1:]]
-    return lines
 
 
 def pictures_named(out):
