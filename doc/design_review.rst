@@ -184,7 +184,7 @@ The first cut met every binding row at the four corners except noise. Before the
 The quieter read path and the model
 -----------------------------------
 
-The read path was redesigned for the noise row, and the change had a review of its own by a reviewer who had no part in it and read only the specification, the plan and the output mirror's netlist with its fixture. The reviewer ran the op, settling, stability, function, THD and noise benches one at a time at the corners named below, on the working tree of commit ccba5a9. The injection and offset benches and any extraction of the mirror were not run in that review. The injection entry came from the CI run of commit b385239.
+The read path was redesigned for the noise row, and the change had a review of its own by a reviewer who had no part in it and read only the specification, the plan and the output mirror's netlist with its fixture. The reviewer ran the op, settling, stability, function, THD and noise benches one at a time at the corners named below, on a clone of commit b385239. The injection and offset benches and any extraction of the mirror were not run in that review. The injection entry came from the CI run of commit b385239.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +203,10 @@ The read path was redesigned for the noise row, and the change had a review of i
    * - 26
      - With the fold at a lower g_m/I, the one fold finger xmnout in the output cascode's amplifier sat 34 mV above its Vdsat at ss_cold and 150 uA, so ``aout`` settled 24.5 mV above ``ain``. The two-step cell's error gained a slope, and the injection ratio fell to 4.26 at ss_hot and 4.62 at ss_cold.
      - serious
-     - The output cascode is a pfet_01v8_lvt, so ``vcout`` sits higher. The ratio is 8.11 at ss_cold and 7.61 at ss_hot in hand runs, and held minus input at ss_cold fell from 1.32 to 0.74 uA.
+     - The output cascode is a pfet_01v8_lvt, so ``vcout`` sits higher. In the CI run of commit b832fdc the ratio is 7.61 at ss_hot, its worst corner, and held minus input at ss_cold fell from 1.32 to 0.74 uA in a hand run of the function bench on the same circuit.
      - injection row, function row at every corner
    * - 27
-     - The 1.5 pF on ``out`` spends settling margin. At ss_hot a read of 50 uA leaves about 110 nA at the read instant, and the row reads 165 nA, against 141 nA without the capacitor.
+     - The 1.5 pF on ``out`` spends settling margin. At ss_hot a read of 50 uA leaves about 110 nA at the read instant, and the row reads 165 nA (CI run of commit b832fdc), against 141 nA without the capacitor in the review's hand run.
      - minor
      - Kept, since the row holds with 35 nA to spare and the capacitor buys 67 nA of noise at ss_hot. The margin must also cover the mirror's wiring once it is drawn.
      - settling row at every corner and at ff_hot and 1.71 V

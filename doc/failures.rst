@@ -129,4 +129,13 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The level shift is back at 10 uA and the sense is 5/0.7, which gives 1.32 uA at ss_cold. The runs are listed in the noise row's record.
    * - The injection ratio fell to 4.26 at ss_hot and 4.62 at ss_cold, against 5, in the CI run of commit b385239 with the quieter read path
      - The two-step cell's error gained a slope of -4.6 to -6.9 nA per uA of input. The fold at its lower g_m/I raised the Vdsat of its one finger xmnout in the output cascode's amplifier, whose drain ``vcout`` sat 34 mV above it at ss_cold and 150 uA, so ``aout`` settled 24.5 mV away from ``ain`` and the output devices' Vds differed. The 1.5 pF on ``out`` added about 2 nA per uA of read settling at ss_hot.
-     - The output cascode xmcout is a pfet_01v8_lvt, so ``vcout`` sits higher. In hand runs of a copy of the working tree the ratio reads 8.11 at ss_cold and 7.61 at ss_hot, with settling 165 nA at ss_hot and noise unchanged. The injection row's spread counts any gain error, so a change to the read path runs the injection bench too.
+     - The output cascode xmcout is a pfet_01v8_lvt, so ``vcout`` sits higher. In the CI run of commit b832fdc the ratio reads 7.61 at ss_hot and more at ss_cold and tt, settling 165 nA at ss_hot, and the noise is unchanged. The injection row's spread counts any gain error, so a change to the read path runs the injection bench too.
+   * - The output-conductance share read about 1 uA per mV in the first budget run
+     - The deck forced p2 low, and the phase generator then raised p2b, which closed S_in and the keep-alive onto ``sum``.
+     - The budget's conductance deck forces p2b low as well, with S_in and S_out open.
+   * - The injection share read -1.77 uA in the first budget run
+     - It took the memory's small-signal g_m times the held gates' steps, but the fine gate steps by about 18.5 mV, over which the memory's curvature matters.
+     - The share comes from operating points with the gates tied to the levels read before and after the switches open.
+   * - ``make budget`` and the datasheet's tests failed after the noise bench's change
+     - Both read the read part by the old shaping of the output current with the load's 0.5 pF, which the noise bench no longer used.
+     - The noise bench's post script gives the sampled and read parts to both, so the three cannot drift apart.
