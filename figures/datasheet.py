@@ -150,8 +150,9 @@ def digest(path):
 def run_commit(folder, name, git=("git",)):
     """The commit whose files the run of a configuration used, from its report's input hashes.
 
-    The run is stale, and this fails, when a file that it read has changed since. An input that
-    git tracks and that differs from HEAD marks the commit as dirty.
+    That is the last commit to change one of the run's inputs, so a later commit of docs alone
+    leaves the name alone. The run is stale, and this fails, when a file that it read has changed
+    since. An input that git tracks and that differs from HEAD marks the commit as dirty.
     """
     report = json.loads(need(Path(folder) / "report.json", f"run signoff run signoff/{name}.toml").read_text())
     inputs = report.get("inputs")
@@ -171,10 +172,11 @@ def run_commit(folder, name, git=("git",)):
             changed.append(generator)
     if changed:
         raise MeasurementError(f"the run in {folder} is stale, since {', '.join(sorted(changed)[:4])} changed; run signoff run signoff/{name}.toml")
-    head = subprocess.run([*git, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", head.stdout.strip()):
-        raise MeasurementError(f"git gives no commit: {head.stderr.strip()[:120]}")
     tracked = [str(Path(path)) for path in inputs if path not in GENERATED]
+    sources = tracked + [generator for path, generator in GENERATED.items() if path in inputs]
+    head = subprocess.run([*git, "log", "-1", "--format=%h", "--abbrev=7", "--", *sources], capture_output=True, text=True)
+    if head.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", head.stdout.strip()):
+        raise MeasurementError(f"git gives no commit for the run's inputs: {head.stderr.strip()[:120]}")
     status = subprocess.run([*git, "status", "--porcelain", "--", *tracked], capture_output=True, text=True)
     if status.returncode != 0:
         raise MeasurementError(f"git status failed: {status.stderr.strip()[:120]}")

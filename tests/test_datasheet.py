@@ -148,6 +148,14 @@ def test_run_commit_is_head_while_the_inputs_hold(tmp_path, monkeypatch):
     assert datasheet.run_commit(run, "pacsi", GIT) == head
 
 
+def test_a_later_commit_of_docs_leaves_the_run_commit(tmp_path, monkeypatch):
+    run, head = repository(tmp_path, monkeypatch)
+    (tmp_path / "notes.rst").write_text("Notes\n")
+    subprocess.run([*GIT, "add", "notes.rst"], check=True)
+    subprocess.run([*GIT, "commit", "-qm", "notes"], check=True)
+    assert datasheet.run_commit(run, "pacsi", GIT) == head
+
+
 def test_a_changed_input_makes_the_run_stale(tmp_path, monkeypatch):
     run, _ = repository(tmp_path, monkeypatch)
     (tmp_path / "cell.spice").write_text(".subckt b\n.ends\n")
