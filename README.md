@@ -73,9 +73,9 @@ The specification asks for no synthesisable logic, because the phase generator i
 | `tests/` | unit tests of the measurements on synthetic records, and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `layout/` | the klayout.db script that draws pacsi_core, and the script of its picture |
-| `runs/` | the noise row's recorded attempts and the crossings configuration, run by hand outside CI |
-| `doc/` | the design review, the crossings, the operating points, the design failures and the core's picture |
+| `runs/` | the noise row's recorded attempts, the crossings configuration run by hand outside CI, and the model's records |
+| `doc/` | the datasheet, the error budget, the design review, the crossings, the operating points, the design failures and the core's picture |
 
 ## Open work
 
-The list of what is not met is `signoff/pending`, which CI prints. It holds the noise row alone. The quieter read path took the row from 256 to 273 nA down to 149 to 168 nA, and `runs/noise_attempts.md` records ten attempts and the analysis of the floor, which puts the row at 110 nA or more at ff_hot with this core. The error budget in `doc/budget.rst` was made at commit b385239, before the output cascode became a low-threshold device, and the model's records under `runs/model/` come from the fit at commit dc019b4.
+The list of what is not met is `signoff/pending`, which CI prints. It holds the noise row alone. The quieter read path took the row from 256 to 273 nA down to 149 to 168 nA, and `runs/noise_attempts.md` records ten attempts and the analysis of the floor, which puts the row at 110 nA or more at ff_hot with this core. The error budget in `doc/budget.rst` and the model's records under `runs/model/` were made from the circuit of commit b0cfc18 on a clean clone, as was `doc/datasheet.rst`.
