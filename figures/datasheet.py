@@ -13,6 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib import ticker
 import numpy as np
 
 from figures import MeasurementError, noise
@@ -270,12 +271,15 @@ def plot_held_error(run, picture):
 def plot_thd(amplitude, frequency, transistor, picture):
     figure, (left, right) = plt.subplots(1, 2, figsize=(PICTURE[0] * 1.4, PICTURE[1]))
     left.plot(amplitude["amplitude_ua"], amplitude["thd_dbc"], "o-", ms=3, label="model")
-    right.semilogx(frequency["frequency_hz"], frequency["thd_dbc"], "o-", ms=3, label="model")
+    right.semilogx(frequency["frequency_hz"] / 1e6, frequency["thd_dbc"], "o-", ms=3, label="model")
+    right.set_xticks([0.2, 0.5, 1, 2, 5])
+    right.xaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    right.xaxis.set_minor_formatter(ticker.NullFormatter())
     if transistor is not None:
         left.plot([25], [transistor], "s", color="C3", label="transistors, tt")
-        right.plot([1.09375e6], [transistor], "s", color="C3", label="transistors, tt")
+        right.plot([1.09375], [transistor], "s", color="C3", label="transistors, tt")
     left.set_xlabel("amplitude (uA), at 1.094 MHz")
-    right.set_xlabel("frequency (Hz), at 25 uA")
+    right.set_xlabel("frequency (MHz), at 25 uA")
     left.set_ylabel("THD (dBc)")
     for axes in (left, right):
         axes.grid(alpha=0.3)
