@@ -21,7 +21,9 @@ from figures.budget import conditions, table
 from figures.held import pairs, settled_pairs
 from figures.post_function import STARTUP_PERIODS
 from figures.post_noise import logged, read_density
+from figures.post_thd import CYCLES, SAMPLES
 from figures.waves import read
+from model.fit import PERIOD
 
 CONFIGURATIONS = ("pacsi", "pacsi_core")
 MODEL_RECORDS = {
@@ -271,14 +273,15 @@ def plot_held_error(run, picture):
 def plot_thd(amplitude, frequency, transistor, picture):
     figure, (left, right) = plt.subplots(1, 2, figsize=(PICTURE[0] * 1.4, PICTURE[1]))
     left.plot(amplitude["amplitude_ua"], amplitude["thd_dbc"], "o-", ms=3, label="model")
+    tone_mhz = CYCLES / (SAMPLES * PERIOD) / 1e6
     right.semilogx(frequency["frequency_hz"] / 1e6, frequency["thd_dbc"], "o-", ms=3, label="model")
     right.set_xticks([0.2, 0.5, 1, 2, 5])
     right.xaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
     right.xaxis.set_minor_formatter(ticker.NullFormatter())
     if transistor is not None:
         left.plot([25], [transistor], "s", color="C3", label="transistors, tt")
-        right.plot([1.09375], [transistor], "s", color="C3", label="transistors, tt")
-    left.set_xlabel("amplitude (uA), at 1.094 MHz")
+        right.plot([tone_mhz], [transistor], "s", color="C3", label="transistors, tt")
+    left.set_xlabel(f"amplitude (uA), at {tone_mhz:.4g} MHz")
     right.set_xlabel("frequency (MHz), at 25 uA")
     left.set_ylabel("THD (dBc)")
     for axes in (left, right):

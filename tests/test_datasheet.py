@@ -143,7 +143,7 @@ def repository(tmp_path, monkeypatch):
     return run, head
 
 
-def test_run_commit_is_head_while_the_inputs_hold(tmp_path, monkeypatch):
+def test_run_commit_is_the_last_commit_of_its_inputs(tmp_path, monkeypatch):
     run, head = repository(tmp_path, monkeypatch)
     assert datasheet.run_commit(run, "pacsi", GIT) == head
 
