@@ -74,7 +74,7 @@ foreach level 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 110e-6 120e-6 130e-6 140e-6 1
   let level_ua = $level * 1e6
   let sum_level = v(xdut.xcore.sum)
   let hold_level = v(xdut.hold)
-  let output_error_na = (i(vout) - @vkeep_input[dc]) * 1e9
+  let output_error_na = (i(vdiode) - @vkeep_input[dc]) * 1e9
   let p1_level = v(xdut.p1)
   let p2_level = v(xdut.p2)
   alter vkeep_sum_read dc = sum_level

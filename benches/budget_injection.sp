@@ -42,9 +42,9 @@ rkeep_injection keep_injection 0 1e12 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) v(xdut.xcore.sum) i(vin) i(vout)
+save v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) v(xdut.xcore.sum) i(vin) i(vdiode)
 tran 0.1n 4.16u 0 0.2n
-wrdata budget_injection.dat v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) i(vin) i(vout)
+wrdata budget_injection.dat v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) i(vin) i(vdiode)
 set transient = $curplot
 let high_level = 0.9 * vecmax(v(clk))
 let half_level = 0.5 * vecmax(v(clk))

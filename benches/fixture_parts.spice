@@ -15,7 +15,7 @@ rref iref_src iref 1k
 rclk clk_src clk 100
 
 * Comparator stand-in, diode-connected nfet_01v8 with 0.5 pF
-* vdiode measures the current into the diode alone, which the noise bench reads.
+* vdiode measures the current into the diode alone, the held current that every bench reads.
 vout out load 0
 vdiode load diode 0
 xload diode diode 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -14,12 +14,12 @@ xdut vdd 0 iref in out clk pacsi
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.p1) i(vin) i(vout) i(vsupply) v(vdd)
+save v(clk) v(xdut.p1) i(vin) i(vdiode) i(vsupply) v(vdd)
 tran 0.1n 5.2u 0 0.2n uic
 let supply_power = -i(vsupply)*v(vdd)
 meas tran power_w avg supply_power from=2u to=5u
 let power_mw = power_w*1e3
 print power_mw
-wrdata function.dat v(clk) v(xdut.p1) i(vin) i(vout)
+wrdata function.dat v(clk) v(xdut.p1) i(vin) i(vdiode)
 .endc
 .end

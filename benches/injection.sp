@@ -49,8 +49,8 @@ xdut2 vdd 0 iref2 in2 out2 clk pacsi_onestep
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.p1) i(vin) i(vout) i(vin2) i(vout2)
+save v(clk) v(xdut.p1) i(vin) i(vdiode) i(vin2) i(vdiode2)
 tran 0.1n 4.16u 0 0.2n
-wrdata injection.dat v(clk) v(xdut.p1) i(vin) i(vout) i(vin2) i(vout2)
+wrdata injection.dat v(clk) v(xdut.p1) i(vin) i(vdiode) i(vin2) i(vdiode2)
 .endc
 .end

@@ -130,9 +130,9 @@ def staircase_deck(header, netlist, cells):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(clk) v(xdut.p1) v(xdut.p2) i(vin) i(vout)",
+        "save v(clk) v(xdut.p1) v(xdut.p2) i(vin) i(vdiode)",
         f"tran 0.1n {end:.6g} 0 0.2n",
-        "wrdata staircase.dat v(clk) v(xdut.p1) v(xdut.p2) i(vin) i(vout)",
+        "wrdata staircase.dat v(clk) v(xdut.p1) v(xdut.p2) i(vin) i(vdiode)",
         ".endc",
         ".end",
     ]) + "\n"
@@ -159,7 +159,7 @@ def static_deck(header, netlist, cells, state, gates=None):
         if gates:
             lines += [f"alterparam level_{name}={gates[level][name]:.9g}" for name in GATES]
         lines += ["reset", "op", f"echo level {level}"]
-        lines += ["print i(vin) i(vout)"] + [f"print v({node})" for node in GATES.values()]
+        lines += ["print i(vin) i(vdiode)"] + [f"print v({node})" for node in GATES.values()]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -10,8 +10,8 @@ xdut vdd 0 iref in out clk pacsi
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.p1) i(vin) i(vout)
+save v(clk) v(xdut.p1) i(vin) i(vdiode)
 tran 0.1n 0.85u 0 0.2n
-wrdata offset.dat v(clk) v(xdut.p1) i(vin) i(vout)
+wrdata offset.dat v(clk) v(xdut.p1) i(vin) i(vdiode)
 .endc
 .end

@@ -312,7 +312,7 @@ def plot_settling(run, corner, picture):
     vdd = conditions(folder)[1]
     instants, inputs, held = pairs(wave, vdd)
     figure, axes = plt.subplots(figsize=PICTURE)
-    axes.plot(wave["time"] * 1e6, wave["i(vout)"] * 1e6, lw=0.6, color="0.5", label="i(out)")
+    axes.plot(wave["time"] * 1e6, wave["i(vdiode)"] * 1e6, lw=0.6, color="0.5", label="diode current")
     axes.plot(instants * 1e6, inputs * 1e6, "x", ms=3, label="input, at the sampling instant")
     axes.plot(instants * 1e6, held * 1e6, "o", ms=2.5, label="held, at the next read")
     axes.set_ylim(0, 200)

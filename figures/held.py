@@ -8,14 +8,15 @@ from figures.waves import at, crossings
 INPUT_LEAD = 1e-9
 
 
-def pairs(wave, vdd, clk="v(clk)", p1="v(xdut.p1)", iin="i(vin)", iout="i(vout)"):
+def pairs(wave, vdd, clk="v(clk)", p1="v(xdut.p1)", iin="i(vin)", iout="i(vdiode)"):
     """(sample_time, input, held) for every complete period, in amperes.
 
     The input is i(vin) 1 ns before p1 starts to fall (crosses 90% of vdd), the current that
     enters the cell (vin runs from sense to in). Within the edge the switch's charge kicks
     sum and draws a spike of several uA from the 0.5 pF of the sense mirror, which is no part
-    of the signal; 1 ns moves a full-range input at 1.1 MHz by under 0.2 uA. The held value is i(vout) at the read instant, the current that leaves out
-    into the load. The read instant is the next rise of clk plus the delay from the fall of
+    of the signal; 1 ns moves a full-range input at 1.1 MHz by under 0.2 uA. The held value is
+    i(vdiode) at the read instant, the current that the load's diode takes, which the comparator
+    copies; the current that leaves out also charges the load capacitance. The read instant is the next rise of clk plus the delay from the fall of
     clk to the fall of p1, where a second cell on the inverted clock would sample.
     """
     t = wave["time"]

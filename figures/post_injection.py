@@ -21,8 +21,8 @@ def copy_spread(wave, vdd, iin, iout):
 def measure():
     wave = read(post.folder() / "injection.dat")
     vdd = post.vdd()
-    two_step = copy_spread(wave, vdd, "i(vin)", "i(vout)")
-    both = copy_spread(wave, vdd, "i(vin2)", "i(vout2)")
+    two_step = copy_spread(wave, vdd, "i(vin)", "i(vdiode)")
+    both = copy_spread(wave, vdd, "i(vin2)", "i(vdiode2)")
     return [("ratio", ratio(both, two_step)), ("spread_two_step_na", two_step * 1e9), ("spread_both_na", both * 1e9)]
 
 

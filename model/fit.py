@@ -89,7 +89,7 @@ def operating_points(log, nodes):
                 found[level][value[1].lower()] = float(value[2])
             except ValueError:
                 raise MeasurementError(f"the operating point at {level} uA prints {value[2]} for {value[1]}") from None
-    wanted = {"i(vin)", "i(vout)"} | {f"v({node.lower()})" for node in nodes}
+    wanted = {"i(vin)", "i(vdiode)"} | {f"v({node.lower()})" for node in nodes}
     result = {}
     for level in LEVELS_UA:
         points = found.get(float(level), {})
@@ -103,7 +103,7 @@ def operating_points(log, nodes):
 def static_error(sampling, reading):
     """(input_ua, error_ua): read current with the gates held where sampling left them, minus the sampled input."""
     inputs = np.array([sampling[level]["i(vin)"] for level in LEVELS_UA]) * 1e6
-    error = np.array([reading[level]["i(vout)"] for level in LEVELS_UA]) * 1e6 - inputs
+    error = np.array([reading[level]["i(vdiode)"] for level in LEVELS_UA]) * 1e6 - inputs
     return inputs, error
 
 
@@ -182,7 +182,7 @@ def read_constants(wave, vdd, instants, held_ua):
         window = (t >= rise) & (t <= reading)
         if window.sum() < 10:
             raise MeasurementError(f"the read after {instant:.4g} s holds {window.sum()} points")
-        current = wave["i(vout)"] * 1e6
+        current = wave["i(vdiode)"] * 1e6
         start, end = at(t, current, rise)[0], at(t, current, reading)[0]
         if abs(start - end) < READ_STEP_MIN_UA:
             continue
@@ -249,7 +249,7 @@ def fit(folder, sampling, reading, vdd):
     parameters.update({"read_tau_ns": float(intercept), "read_slope_ns": float(slope)})
     if not 0 < intercept < 30:
         raise MeasurementError(f"the read time constant is {intercept:.3g} ns")
-    keep = at(steps["wave"]["time"], steps["wave"]["i(vout)"], steps["instants"])
+    keep = at(steps["wave"]["time"], steps["wave"]["i(vdiode)"], steps["instants"])
     parameters["keep_alive_ua"] = float(np.median(keep)) * 1e6
     parameters["j_ua"] = J_UA
     timing = phase_times(steps["wave"], vdd)

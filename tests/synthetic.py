@@ -17,7 +17,7 @@ def _pwl(points, times):
 def record(path, inputs, helds, lengths=None, copies=()):
     """Write a record whose sample k has input inputs[k] at the fall of p1 and held value
     helds[k] at its read instant. lengths gives each clk period; copies adds (inputs, helds)
-    pairs as i(vin2), i(vout2) and so on. Returns the sample and read instants."""
+    pairs as i(vin2), i(vdiode2) and so on. Returns the sample and read instants."""
     count = len(inputs)
     lengths = list(lengths) if lengths is not None else [PERIOD] * count
     starts = np.concatenate([[0.0], np.cumsum(lengths)])
@@ -42,10 +42,10 @@ def record(path, inputs, helds, lengths=None, copies=()):
             points += [(read - 30e-9, KEEP_ALIVE), (read - 29.5e-9, value), (read + 2e-9, value), (read + 2.5e-9, KEEP_ALIVE)]
         return points
 
-    signals = {"v(clk)": clk, "v(xdut.p1)": p1, "i(vin)": current_in(inputs), "i(vout)": current_out(helds)}
+    signals = {"v(clk)": clk, "v(xdut.p1)": p1, "i(vin)": current_in(inputs), "i(vdiode)": current_out(helds)}
     for number, (copy_inputs, copy_helds) in enumerate(copies, start=2):
         signals[f"i(vin{number})"] = current_in(copy_inputs)
-        signals[f"i(vout{number})"] = current_out(copy_helds)
+        signals[f"i(vdiode{number})"] = current_out(copy_helds)
     times = np.unique(np.concatenate([[0.0, end], *[np.array(points)[:, 0] for points in signals.values()]]))
     times = times[times <= end]
     columns = [times] + [_pwl(points, times) for points in signals.values()]

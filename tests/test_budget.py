@@ -97,7 +97,7 @@ def staircase(path, coarse_steps, fine_steps, coarse_drift=None, bump=0.0):
         breaks += [rise, rise + EDGE, fall, fall + EDGE, sample, sample + 0.2e-9, sample + 5e-9, sample + 6e-9, fall + 1e-9, fall + 1.5e-9]
     times = np.unique(np.round(np.concatenate([wave["time"], breaks]), 13))
     times = times[times <= wave["time"][-1]]
-    columns = {name: np.interp(times, wave["time"], wave[name]) for name in ("v(clk)", "v(xdut.p1)", "i(vin)", "i(vout)")}
+    columns = {name: np.interp(times, wave["time"], wave[name]) for name in ("v(clk)", "v(xdut.p1)", "i(vin)", "i(vdiode)")}
     for name, points in (("v(xdut.p1c)", p1c), ("v(xdut.xcore.gc)", gc), ("v(xdut.xcore.gf)", gf)):
         t, v = np.array(points).T
         columns[name] = np.interp(times, t, v)

@@ -21,19 +21,19 @@ def test_pairs_read_input_at_p1_fall_and_held_one_clk_rise_later(tmp_path):
 
 def test_signs_of_the_sense_and_load_sources(ngspice, tmp_path):
     # vin runs from sense to in, so i(vin) is the current entering the cell, positive;
-    # vout runs from out to load, so i(vout) is the current leaving out, positive
+    # vdiode runs from load to the diode, so i(vdiode) is the current that the diode takes, positive
     ngspice(
         "* signs\nisense 0 sense dc 100u\nvin sense in 0\nrin in 0 1k\n"
-        "icell 0 out dc 30u\nvout out load 0\nrload load 0 1k\n"
-        ".control\nset wr_singlescale\nset wr_vecnames\ntran 1n 10n\nwrdata signs.dat i(vin) i(vout)\n.endc\n.end\n"
+        "icell 0 out dc 30u\nvout out load 0\nvdiode load diode 0\nrload diode 0 1k\n"
+        ".control\nset wr_singlescale\nset wr_vecnames\ntran 1n 10n\nwrdata signs.dat i(vin) i(vdiode)\n.endc\n.end\n"
     )
     wave = read(tmp_path / "signs.dat", minimum=2)
     assert np.allclose(wave["i(vin)"], 100e-6)
-    assert np.allclose(wave["i(vout)"], 30e-6)
+    assert np.allclose(wave["i(vdiode)"], 30e-6)
 
 
 def test_a_record_without_a_whole_period_fails(tmp_path):
-    (tmp_path / "w.dat").write_text(" time v(clk) v(xdut.p1) i(vin) i(vout)\n" + "".join(f" {k}e-9 0 0 0 0\n" for k in range(5)))
+    (tmp_path / "w.dat").write_text(" time v(clk) v(xdut.p1) i(vin) i(vdiode)\n" + "".join(f" {k}e-9 0 0 0 0\n" for k in range(5)))
     with pytest.raises(MeasurementError, match="no complete period"):
         pairs(read(tmp_path / "w.dat"), VDD)
 

@@ -78,7 +78,7 @@ def operating_log(levels, skip=None, garble=None):
         if level == skip:
             continue
         value = "nan-ish" if level == garble else f"{level * 0.94e-6:.10e}"
-        lines += [f"i(vin) = {value}", f"i(vout) = {level * 0.95e-6:.10e}", "v(xdut.xcore.gc) = 6.5e-01"]
+        lines += [f"i(vin) = {value}", f"i(vdiode) = {level * 0.95e-6:.10e}", "v(xdut.xcore.gc) = 6.5e-01"]
     return "\n".join(lines) + "\n"
 
 
@@ -133,7 +133,7 @@ def clocked_wave(read_tau, held_ua, keep_ua=100.0, period=100e-9, delay=3e-9, co
         end = rise + period / 2
         span = (t >= rise) & (t < end)
         out[span] = held[n] + (keep_ua - held[n]) * np.exp(-(t[span] - rise) / read_tau)
-    columns = {"time": t, "v(clk)": clk, "v(xdut.p1)": p1, "v(xdut.p2)": p2, "i(vout)": out * 1e-6}
+    columns = {"time": t, "v(clk)": clk, "v(xdut.p1)": p1, "v(xdut.p2)": p2, "i(vdiode)": out * 1e-6}
     return Wave(columns, "synthetic")
 
 

@@ -41,8 +41,8 @@ def test_read_rejects_garbled_records(tmp_path, text, says):
 def test_read_rejects_missing_file_and_column(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         read(tmp_path / "absent.dat")
-    with pytest.raises(MeasurementError, match="no column i\\(vout\\)"):
-        read(write(tmp_path, GOOD))["i(vout)"]
+    with pytest.raises(MeasurementError, match="no column i\\(vdiode\\)"):
+        read(write(tmp_path, GOOD))["i(vdiode)"]
 
 
 def test_read_takes_complex_ac_columns_as_ngspice_45_writes_them(ngspice, tmp_path):
