@@ -63,7 +63,6 @@ records: $(PYTHON)
 # Error budget at tt: one signoff sim run a bench, two at a time, each stamped with its commit
 BUDGET := build/budget
 BUDGET_RUNS := budget_settling thd budget_injection function noise offset budget_conductance
-BUDGET_FLAGS_noise := --at temp=27
 BUDGET_FLAGS_offset := --samples 0
 
 # The core's GDS is built only where it is missing, since each build stamps a new time in it

@@ -17,7 +17,7 @@ from figures.post_noise import logged, parts
 from figures.post_offset import SETTLE_PERIODS as OFFSET_SETTLE
 from figures.post_thd import CYCLES, SAMPLES
 from figures.post_thd import SETTLE_PERIODS as THD_SETTLE
-from figures.thd import harmonic_bins, thd_dbc
+from figures.thd import harmonic_bins, noise_ratio, thd_dbc
 from figures.waves import at, crossings, read
 
 FIT_DEGREE = 5
@@ -224,17 +224,6 @@ def dbc(harmonics, fundamental):
     return 10 * np.log10(power / abs(fundamental) ** 2)
 
 
-def noise_ratio(sigma, amplitude, length=SAMPLES, harmonics=8):
-    """Expected power of white noise of sigma rms in the harmonic bins, over the fundamental's.
-
-    Each bin of a length-point spectrum holds length * sigma^2 of it on average, and a tone of
-    the given amplitude (length * amplitude / 2)^2.
-    """
-    if not sigma >= 0 or not amplitude > 0:
-        raise MeasurementError(f"noise of {sigma} A against a tone of {amplitude} A gives no ratio")
-    return 4 * harmonics * sigma**2 / (length * amplitude**2)
-
-
 def harmonic_amplitude(ratio, amplitude):
     """The summed amplitude of harmonics that a power ratio gives against a tone."""
     return amplitude * np.sqrt(ratio)
@@ -332,7 +321,7 @@ def budget(root):
     static = sum(curves[name](slow_inputs) for name in ("injection", "conductance", "coupling", "read"))
     remainder = (np.asarray(slow_held) - slow_inputs) - static
     sigma = noise_rms(folders["noise"])
-    noise_power = noise_ratio(sigma, amplitude)
+    noise_power = noise_ratio(sigma, amplitude, SAMPLES)
     deterministic = sum(shares.values())
     distortion = {name: dbc(harmonics, fundamental) for name, harmonics in shares.items()}
     distortion["noise"] = 10 * np.log10(noise_power) if noise_power > 0 else -np.inf

@@ -19,9 +19,10 @@ import numpy as np
 from figures import MeasurementError, noise
 from figures.budget import conditions, table
 from figures.held import pairs, settled_pairs
+from figures.thd import thd_with_noise
 from figures.post_function import STARTUP_PERIODS
 from figures.post_noise import logged, read_density
-from figures.post_thd import CYCLES, SAMPLES
+from figures.post_thd import AMPLITUDE, CYCLES, SAMPLES
 from figures.waves import read
 from model.fit import PERIOD
 
@@ -378,6 +379,10 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
     rows = characteristics(runs, configurations)
     found = values(runs["pacsi"]["folder"])
     transistor = next((value for key, where, value, _, _ in found if key == "thd" and where == "tt"), None)
+    noise_typical = next((value for key, where, value, _, _ in found if key == "noise" and where.split()[:1] == ["tt"]), None)
+    if transistor is None or noise_typical is None:
+        raise MeasurementError("the run of pacsi holds no THD or no noise figure at tt")
+    noisy = thd_with_noise(transistor, noise_typical * 1e-9, AMPLITUDE, SAMPLES)
     settling_corner = worst_corner(found, "settling")
 
     pictures = pictures_named(out)
@@ -427,6 +432,12 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
     lines += table(["Row", "Limit", "Least", "Typical", "Greatest", "Unit", "Status", "Source", "Run"],
                    [[row["about"], row["limit"], number(row["least"]), number(row["typical"]), number(row["greatest"]), row["unit"], row["status"], row["source"], row["run"]] for row in rows],
                    [30, 10, 8, 8, 8, 6, 12, 10, 8])
+    lines += [
+        "",
+        f"THD is judged without noise, since the transient's devices are silent. One record of {SAMPLES} held samples at 125 C "
+        f"also carries the noise row's {number(noise_typical)} nA rms at tt, so its THD would read {number(noisy)} dBc "
+        f"against the noiseless {number(transistor)} dBc at tt.",
+    ]
     if area is not None:
         lines += ["", f"The drawn core, pacsi_core, is {area:,.0f} um² ({caption_run(core)})."]
     lines += [
@@ -463,7 +474,8 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
         "",
         f".. figure:: {pictures['settling'].name}",
         "",
-        f"   Settling bench at {settling_corner}, its worst corner, full-span steps up and down, from {caption_run(pacsi)}.",
+        f"   Settling bench at {settling_corner}, its worst corner, full-span steps up and down, each applied on phase 2 while ``in`` "
+        f"is on the dump diode, from {caption_run(pacsi)}.",
         "",
         f".. figure:: {pictures['noise'].name}",
         "",

@@ -8,6 +8,7 @@ from figures.waves import read
 SETTLE_PERIODS = 8
 SAMPLES = 64
 CYCLES = 7
+AMPLITUDE = 25e-6
 
 
 def measure():

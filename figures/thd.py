@@ -33,3 +33,21 @@ def thd_dbc(samples, cycles=7, length=64):
     if total == 0 or power[fundamental] < 0.01 * total:
         raise MeasurementError(f"the fundamental (bin {fundamental}) is absent from the THD record")
     return 10 * np.log10(power[harmonics].sum() / power[fundamental])
+
+
+def noise_ratio(sigma, amplitude, length=64, harmonics=len(HARMONICS)):
+    """Expected power of white noise of sigma rms in the harmonic bins, over the fundamental's.
+
+    Each bin of a length-point spectrum holds length * sigma^2 of it on average, and a tone of
+    the given amplitude (length * amplitude / 2)^2.
+    """
+    if not sigma >= 0 or not amplitude > 0:
+        raise MeasurementError(f"noise of {sigma} A against a tone of {amplitude} A gives no ratio")
+    return 4 * harmonics * sigma**2 / (length * amplitude**2)
+
+
+def thd_with_noise(thd, sigma, amplitude, length=64):
+    """THD in dBc that one record of length samples would show with white noise of sigma rms on every sample."""
+    if not np.isfinite(thd):
+        raise MeasurementError(f"a THD of {thd} dBc takes no noise")
+    return 10 * np.log10(10 ** (thd / 10) + noise_ratio(sigma, amplitude, length))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from figures import MeasurementError, budget
-from figures.thd import thd_dbc
+from figures.thd import noise_ratio, thd_dbc
 from figures.waves import read
 from synthetic import DELAY, EDGE, PERIOD, VDD, record
 
@@ -186,13 +186,13 @@ def test_shares_add_harmonic_by_harmonic():
 
 def test_noise_in_the_harmonic_bins():
     # 100 nA rms against 25 uA puts sigma^2 / (2 A^2) into the eight bins of 64 samples
-    assert budget.noise_ratio(100e-9, 25e-6) == pytest.approx(8e-6)
+    assert noise_ratio(100e-9, 25e-6) == pytest.approx(8e-6)
     generator = np.random.default_rng(7)
     fundamental, _ = budget.phasors(tone(1, 25e-6))
     ratios = [10 ** (budget.dbc(budget.phasors(tone(1, 25e-6) + generator.normal(0, 100e-9, 64))[1], fundamental) / 10) for _ in range(400)]
     assert np.mean(ratios) == pytest.approx(8e-6, rel=0.1)
     with pytest.raises(MeasurementError, match="no ratio"):
-        budget.noise_ratio(100e-9, 0.0)
+        noise_ratio(100e-9, 0.0)
 
 
 def test_phasors_reject_a_short_or_broken_record():

@@ -252,6 +252,8 @@ def test_the_datasheet_from_synthetic_runs(tmp_path):
     for picture in datasheet.pictures_named(out).values():
         assert picture.is_file() and picture.stat().st_size > 1000
     assert "-63.9" in text and "-740" in text and "15,328 um²" in text
+    assert "One record of 64 held samples at 125 C also carries the noise row's 10 nA rms at tt" in text
+    assert "each applied on phase 2" in text
 
 
 @pytest.mark.parametrize("missing", ["budget", "model", "run"])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from figures import MeasurementError
-from figures.thd import harmonic_bins, thd_dbc
+from figures.thd import harmonic_bins, thd_dbc, thd_with_noise
 
 n = np.arange(64)
 
@@ -43,3 +43,26 @@ def test_bad_records_are_rejected(samples, cycles, says):
 def test_harmonics_on_shared_bins_are_rejected():
     with pytest.raises(MeasurementError, match="shared bins"):
         harmonic_bins(16, 3)
+
+
+def test_noise_in_one_record_of_64_samples():
+    # 168 nA rms on +/-25 uA puts 32 sigma^2 / (64 A^2) into the eight harmonic bins, -46.5 dBc
+    assert thd_with_noise(-200, 168e-9, 25e-6) == pytest.approx(-46.46, abs=0.01)
+    assert thd_with_noise(-64, 0, 25e-6) == pytest.approx(-64)
+    # Equal powers add to 3 dB more
+    assert thd_with_noise(-46.46, 168e-9, 25e-6) == pytest.approx(-46.46 + 3.01, abs=0.02)
+
+
+def test_noise_in_harmonics_against_seeded_records():
+    rng = np.random.default_rng(7)
+    k = np.arange(64)
+    clean = 25e-6 * np.sin(2 * np.pi * 7 * k / 64) + 1e-7 * np.sin(2 * np.pi * 14 * k / 64)
+    powers = [10 ** (thd_dbc(clean + rng.normal(0, 300e-9, 64)) / 10) for _ in range(2000)]
+    expected = thd_with_noise(thd_dbc(clean), 300e-9, 25e-6)
+    assert 10 * np.log10(np.mean(powers)) == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("thd, sigma, amplitude", [(-60, -1e-9, 25e-6), (-60, 1e-7, 0), (-60, float("nan"), 25e-6), (float("nan"), 1e-7, 25e-6)])
+def test_noise_figures_that_make_no_sense_fail(thd, sigma, amplitude):
+    with pytest.raises(MeasurementError):
+        thd_with_noise(thd, sigma, amplitude)
