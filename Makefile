@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIM := build/signoff/sim
 MODEL_RUN := build/model
 
-.PHONY: all venv sim corners mismatch unit signoff test model records gds layout budget datasheet clean
+.PHONY: all venv sim corners mismatch crossings unit signoff test model records gds layout budget datasheet clean
 
 all: test
 
@@ -30,6 +30,24 @@ corners: $(PYTHON) gds
 
 mismatch: $(PYTHON) gds
 	signoff sim signoff/pacsi.toml offset --corner tt --samples 30
+
+# Every bench once at each crossing of runs/crossings.toml, four at a time, then doc/crossings.rst.
+# As in the budget, a missed row still leaves its records, so the run's exit code is printed, not obeyed.
+CROSSING_DIR := build/crossings
+CROSSINGS := ss_cold_low_passives ss_hot_low_passives ff_hot_high_passives ff_cold
+CROSSING_BENCHES := op clkgen function settling thd injection noise stability feedthrough
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(bench)_$(corner).commit))
+
+crossings: $(PYTHON) gds
+	rm -rf $(CROSSING_DIR)
+	$(MAKE) -j4 $(CROSSING_RUNS)
+	$(PYTHON) -m figures.crossings $(CROSSING_DIR) doc/crossings.rst
+
+$(CROSSING_DIR)/%.commit:
+	mkdir -p $(CROSSING_DIR)
+	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
+	signoff sim runs/crossings.toml $$bench --corner $$corner --out $(CROSSING_DIR)/$* > $(CROSSING_DIR)/$*.log 2>&1 || echo "signoff sim $$bench at $$corner exited with $$?, see $(CROSSING_DIR)/$*.log"
+	git describe --always --abbrev=7 --dirty > $@
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
