@@ -22,18 +22,18 @@ cp2d p2d vss 10f
 
 vsupply vdd 0 {vdd}
 
-* Staircase of 11 levels from 50 to 150 uA, 3 periods a level after 8 at the first,
+* Staircase of 11 levels from 50 to 150 uA, 2 periods a level after 7 at the first,
 * each step on phase 2, while in is on the dump diode
 .param tstep=1n
-isense 0 sense pwl(0 50u 1.1u 50u {1.1u+tstep} 60u 1.4u 60u {1.4u+tstep} 70u 1.7u 70u {1.7u+tstep} 80u
-+ 2.0u 80u {2.0u+tstep} 90u 2.3u 90u {2.3u+tstep} 100u 2.6u 100u {2.6u+tstep} 110u 2.9u 110u {2.9u+tstep} 120u
-+ 3.2u 120u {3.2u+tstep} 130u 3.5u 130u {3.5u+tstep} 140u 3.8u 140u {3.8u+tstep} 150u)
+isense 0 sense pwl(0 50u 0.7u 50u {0.7u+tstep} 60u 0.9u 60u {0.9u+tstep} 70u 1.1u 70u {1.1u+tstep} 80u 1.3u 80u
++ {1.3u+tstep} 90u 1.5u 90u {1.5u+tstep} 100u 1.7u 100u {1.7u+tstep} 110u 1.9u 110u {1.9u+tstep} 120u
++ 2.1u 120u {2.1u+tstep} 130u 2.3u 130u {2.3u+tstep} 140u 2.5u 140u {2.5u+tstep} 150u)
 xdut vdd 0 iref in out clk pacsi
 
 * Same source and load for the second copy
-isense2 0 sense2 pwl(0 50u 1.1u 50u {1.1u+tstep} 60u 1.4u 60u {1.4u+tstep} 70u 1.7u 70u {1.7u+tstep} 80u
-+ 2.0u 80u {2.0u+tstep} 90u 2.3u 90u {2.3u+tstep} 100u 2.6u 100u {2.6u+tstep} 110u 2.9u 110u {2.9u+tstep} 120u
-+ 3.2u 120u {3.2u+tstep} 130u 3.5u 130u {3.5u+tstep} 140u 3.8u 140u {3.8u+tstep} 150u)
+isense2 0 sense2 pwl(0 50u 0.7u 50u {0.7u+tstep} 60u 0.9u 60u {0.9u+tstep} 70u 1.1u 70u {1.1u+tstep} 80u 1.3u 80u
++ {1.3u+tstep} 90u 1.5u 90u {1.5u+tstep} 100u 1.7u 100u {1.7u+tstep} 110u 1.9u 110u {1.9u+tstep} 120u
++ 2.1u 120u {2.1u+tstep} 130u 2.3u 130u {2.3u+tstep} 140u 2.5u 140u {2.5u+tstep} 150u)
 rsense2 sense2 0 100k
 csense2 sense2 0 0.5p
 vin2 sense2 in2 0
@@ -50,7 +50,7 @@ xdut2 vdd 0 iref2 in2 out2 clk pacsi_onestep
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.p1) i(vin) i(vdiode) i(vin2) i(vdiode2)
-tran 0.1n 4.16u 0 0.2n
+tran 0.1n 2.76u 0 0.2n
 wrdata injection.dat v(clk) v(xdut.p1) i(vin) i(vdiode) i(vin2) i(vdiode2)
 .endc
 .end

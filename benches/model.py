@@ -210,7 +210,7 @@ def finish(job, folder, name):
     return text
 
 
-def measure():
+def measure(fit_only=False):
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
     folder = Path(setting("SIGNOFF_DIR")).resolve() / "model"
@@ -221,10 +221,9 @@ def measure():
     phased = phased_top(source)
 
     # Transistors' THD and the staircase run beside the short block runs
-    jobs = {
-        "thd": start(thd_deck(header, netlist, cells), folder, "thd"),
-        "staircase": start(staircase_deck(header, netlist, cells), folder, "staircase"),
-    }
+    jobs = {"staircase": start(staircase_deck(header, netlist, cells), folder, "staircase")}
+    if not fit_only:
+        jobs["thd"] = start(thd_deck(header, netlist, cells), folder, "thd")
     try:
         log = finish(start(static_deck(header, netlist, phased, "sampling"), folder, "sampling"), folder, "sampling")
         sampling = fit.operating_points(log, list(GATES.values()))
@@ -242,9 +241,12 @@ def measure():
                 process.wait()
             log.close()
 
-    # Fit, then the model on the THD stimulus
     parameters = fit.fit(folder, sampling, reading, vdd)
     fit.write_parameters(parameters, folder / "parameters.txt")
+    if fit_only:
+        return fit.figures(parameters)
+
+    # The model on the THD stimulus
     binary = verilator.build(folder / "verilator")
     held = verilator.run(binary, folder / "parameters.txt", folder / "model_thd.txt", fit.THD_STIMULUS)
     model_thd = fit.model_thd(held)
@@ -259,7 +261,9 @@ def measure():
 
 def main():
     try:
-        found = measure()
+        if sys.argv[1:] not in ([], ["fit"]):
+            raise MeasurementError(f"usage: model.py [fit], not {' '.join(sys.argv[1:])}")
+        found = measure(fit_only=sys.argv[1:] == ["fit"])
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -207,7 +207,7 @@ def typical(found):
 def source(run, name, row, netlist):
     """Extracted core, schematic or model, from the bench's own run folder."""
     bench = row["figure"].split(".")[0]
-    if bench == "model":
+    if bench in ("model", "model_fit"):
         return "model"
     if netlist == "layout":
         return "extracted core"

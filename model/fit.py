@@ -17,8 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Staircase and operating points, input current in uA
 LEVELS_UA = (50, 62.5, 75, 87.5, 100, 112.5, 125, 137.5, 150)
-FIRST_PERIODS = 8
-LEVEL_PERIODS = 3
+FIRST_PERIODS = 7
+LEVEL_PERIODS = 2
 
 # Fine steps at 150, 200 and 250 uA of memory current
 J_UA = 100

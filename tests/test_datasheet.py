@@ -246,7 +246,7 @@ def test_the_datasheet_from_synthetic_runs(tmp_path):
         for row in configuration["rows"]:
             assert row.get("about", row["name"]) in text
     model_rows = [row for configuration in configurations.values() for row in configuration["rows"]
-                  if row["figure"].startswith("model.") and row["name"] != "model_thd"]
+                  if row["figure"].split(".")[0] in ("model", "model_fit") and row["name"] != "model_thd"]
     assert "     - extracted core" in text and text.count("     - model\n") == len(model_rows) > 0
     assert "Settling bench at ss_hot" not in text
     for picture in datasheet.pictures_named(out).values():

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -48,4 +49,11 @@ def test_block_decks_hold_every_level():
     fine = bench.fine_deck(Path("/h"), Path("/n"), "")
     assert [f"wrdata fine_{level}.dat" in fine for level in (50, 100, 150)] == [True] * 3
     staircase = bench.staircase_deck(Path("/h"), Path("/n"), "")
-    assert "1.102e-06 62.5u" in staircase and "2.903e-06 150u" in staircase
+    assert "7.03e-07 62.5u" in staircase and "2.103e-06 150u" in staircase
+
+
+def test_an_unknown_mode_fails(monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["model.py", "thd"])
+    with pytest.raises(SystemExit) as stop:
+        bench.main()
+    assert stop.value.code == 1 and "usage: model.py [fit]" in capsys.readouterr().err
