@@ -39,7 +39,7 @@ xcain1 ain vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 $ 2.2 pF, crossover near
 xcain2 ain vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 * Output cascode and its amplifier, one finger of the sense stage, so aout settles where ain does
-xmcout out vcout aout aout sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ lvt, wide, body on source, so vcout leaves the one fold finger xmnout saturated at ss_cold
+xmcout out vcout aout aout sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ 0.15 um long, where the threshold is about 0.17 V lower, so vcout keeps the fold finger xmnout saturated at ss_cold
 xmshout lsout lsout aout aout sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmshbout lsout vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpout vcout lsout vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sense finger
