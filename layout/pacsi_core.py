@@ -67,15 +67,16 @@ BANK_TOP, BANK_BOTTOM, BANK_COLUMNS = "vbp", "vdd", 3
 
 # Rows from the bottom, each a device kind, its body net and a list of diffusion islands. An island names its devices in order,
 # all fingers of each or a share ("xmc1", 0.5) of them; "dummy" is one shorted finger on the body's supply.
+# The dump switch stands farthest from the held switches, and the dump diodes a row away from the memory (see MOVING).
 ROWS = [
-    ("nfet", "vss", [["xsin", "xsout"], ["xsdump"], ["xsc", "xsf"]]),
+    ("nfet", "vss", [["xsdump"], ["xsin", "xsout"], ["xsc", "xsf"]]),
     ("nfet", "vss", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn"], ["xmnref"], ["xmjfb"]]),
     ("nfet_lvt", "vss", [
         ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmc4", 0.5),
          ("xmc4", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"],
         ["xmr"], ["xmcas"]]),
-    ("nfet_lvt", "vss", [["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"]]),
     ("pfet", "aj", [["xmjc"]]),
+    ("nfet_lvt", "vss", [["xmdump", "xmdump2", "xmdump3", "xmdump4", "xmdump5"]]),
     ("pfet", "vdd", [["xmnp", "xmrp", "xmjl"], ["xmload"]]),
     ("pfet", "vdd", [["dummy", "xmj1", "xmj2", "xmj3", "xmj4", "xmj5", "xmpref",
                "xmj6", "xmj7", "xmj8", "xmj9", "xmj10", "dummy"]]),
@@ -203,6 +204,10 @@ for name, device in devices.items():
 # and the held gates gc and gf stand between quiet bias nets.
 RISERS = "aj drain dump hold in iref ls p1 p1c p2 p2b p2d sum vbn gc gf vcb vcg vref vbp vdd vss".split()
 HELD, SHIELD = ("gc", "gf"), "vss"
+# in and dump follow the input while the held value is read. Extraction coupled them to gc across one island gap and
+# between neighbouring rows, and 0.14 fF of that moved the held current by 50 nA, so no island or row of theirs stands
+# next to one of a held gate, and their tracks lie farthest from the held tracks in a channel.
+MOVING = ("in", "dump")
 used = {net for d in devices.values() for net in (d["d"], d["g"], d["s"])} | set(PORTS)
 assert used == set(RISERS) and RISERS[-1] == "vss", f"the risers are to be {sorted(used)}, with vss last"
 assert {c[1] for c in CAPACITORS} | {c[2] for c in CAPACITORS} <= used
@@ -217,6 +222,20 @@ for net in RISERS:
     riser_x[net] = x
     x += RISER_PITCH
 assert all(RISERS.index(net) > RISERS.index(held) for held in HELD for net in {c[1] for c in CAPACITORS} - set(HELD))
+
+# Moving nets against held gates: rows, then the facing strips of neighbouring islands
+row_nets = []
+for kind, body, islands in ROWS:
+    walked = [fingers_of(island, body) for island in islands]
+    row_nets.append({net for _, gates, strips in walked for net in strips + [g[1] for g in gates]})
+    for (_, gates_l, strips_l), (_, gates_r, strips_r) in zip(walked, walked[1:]):
+        held_l = set(HELD) & set(strips_l + [g[1] for g in gates_l])
+        held_r = set(HELD) & set(strips_r + [g[1] for g in gates_r])
+        assert not (held_l and strips_r[0] in MOVING) and not (held_r and strips_l[-1] in MOVING), \
+            f"{strips_l[-1]} and {strips_r[0]} face each other across an island gap beside a held gate"
+for low, high in zip(row_nets, row_nets[1:]):
+    assert not (low & set(HELD) and high & set(MOVING)) and not (low & set(MOVING) and high & set(HELD)), \
+        "a row of a moving net stands next to a row of a held gate"
 rows_x = riser_x["vss"] + RISER_PITCH + 1.5
 
 tracks = {net: [] for net in RISERS}   # (y, x from, x to) of each net's met2 tracks
@@ -225,15 +244,16 @@ tracks = {net: [] for net in RISERS}   # (y, x from, x to) of each net's met2 tr
 def channel(base, stubs):
     """Tracks for stubs [(x, net)] from base upward; returns the y of each net's first track and the channel's top.
     The held gates' tracks come first, each followed by a vss track, and the other nets follow from the one that
-    reaches least far. Where a held gate's switch is the row's last island, only its own sum stub then runs beside
-    the held stubs, and no other stub crosses the held tracks."""
+    reaches least far, the moving nets last. Where a held gate's switch is the row's last island, only its own sum
+    stub then runs beside the held stubs, and no other stub crosses the held tracks."""
     nets = []
     for _, net in stubs:
         if net not in nets:
             nets.append(net)
     held = [net for net in nets if net in HELD]
     reach_x = {net: max(x for x, n in stubs if n == net) for net in nets}
-    others = sorted((net for net in nets if net not in HELD and not (held and net == SHIELD)), key=lambda net: reach_x[net])
+    others = sorted((net for net in nets if net not in HELD and not (held and net == SHIELD)),
+                    key=lambda net: (net in MOVING, reach_x[net]))
     if not held:
         others = [nets[0]] + [net for net in others if net != nets[0]]
     guarded = []
