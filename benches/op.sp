@@ -8,13 +8,18 @@ vsupply vdd 0 {vdd}
 isense 0 sense dc {iin}
 xdut vdd 0 iref in out clk pacsi
 
+* J's saturation margin, (vdd - aj) - |vdsat| of one J finger. Extraction renumbers J's own
+* fingers, so a bench copy of one finger, gate on vbp and drain held at aj, gives the vdsat.
+xjcopy jcopy xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+ejcopy jcopy 0 xdut.xcore.aj 0 1
+
 * Phase 1 is read just before p1c falls (0.449 us), phase 2 just before p2 falls (0.408 us)
 .control
-save all
 
 * Input 50 uA
 alterparam iin = 50u
 reset
+save all @m.xjcopy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.2n 0.45u 0 0.2n
 meas tran sum_p1_50 find v(xdut.xcore.sum) at=0.449u
 meas tran sum_p2_50 find v(xdut.xcore.sum) at=0.408u
@@ -31,14 +36,18 @@ meas tran vmg_p2_50 find v(xdut.xmirror.vmg) at=0.408u
 meas tran vcin_p2_50 find v(xdut.xmirror.vcin) at=0.408u
 meas tran vcout_p2_50 find v(xdut.xmirror.vcout) at=0.408u
 meas tran vdd_level_50 find v(vdd) at=0.408u
+meas tran j_vdsat_50 find @m.xjcopy.msky130_fd_pr__pfet_01v8[vdsat] at=0.408u
 let cascode_vds_p1_50 = sum_p1_50 - drain_p1_50
 let switch_drive_p1_50 = vdd_level_50 - sum_p1_50
 let switch_drive_p2_50 = vdd_level_50 - hold_p2_50
-print cascode_vds_p1_50 switch_drive_p1_50 switch_drive_p2_50
+let j_margin_50 = vdd_level_50 - aj_50 - abs(j_vdsat_50)
+print cascode_vds_p1_50 switch_drive_p1_50 switch_drive_p2_50 j_margin_50
+set j_margin_first = "$&j_margin_50"
 
 * Input 150 uA
 alterparam iin = 150u
 reset
+save all @m.xjcopy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.2n 0.45u 0 0.2n
 meas tran sum_p1_150 find v(xdut.xcore.sum) at=0.449u
 meas tran sum_p2_150 find v(xdut.xcore.sum) at=0.408u
@@ -55,9 +64,15 @@ meas tran vmg_p2_150 find v(xdut.xmirror.vmg) at=0.408u
 meas tran vcin_p2_150 find v(xdut.xmirror.vcin) at=0.408u
 meas tran vcout_p2_150 find v(xdut.xmirror.vcout) at=0.408u
 meas tran vdd_level_150 find v(vdd) at=0.408u
+meas tran j_vdsat_150 find @m.xjcopy.msky130_fd_pr__pfet_01v8[vdsat] at=0.408u
 let cascode_vds_p1_150 = sum_p1_150 - drain_p1_150
 let switch_drive_p1_150 = vdd_level_150 - sum_p1_150
 let switch_drive_p2_150 = vdd_level_150 - hold_p2_150
-print cascode_vds_p1_150 switch_drive_p1_150 switch_drive_p2_150
+let j_margin_150 = vdd_level_150 - aj_150 - abs(j_vdsat_150)
+print cascode_vds_p1_150 switch_drive_p1_150 switch_drive_p2_150 j_margin_150
+
+* J's margin, the smaller of both inputs
+let j_saturation_margin = (j_margin_150 + $j_margin_first - abs(j_margin_150 - $j_margin_first)) / 2
+print j_saturation_margin
 .endc
 .end
