@@ -2,15 +2,14 @@
 .subckt pacsi_memory vss in sum drain hold p1c p1 p2 p2b p2d gc gf
 
 * Coarse memory, four fifths of the W/L
-* Fingers are 4.5 um wide, as drawn. Fingers of 2.25 um need more Vgs at ss_cold, which took THD there to -54 dBc.
-xmc1 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2 $ W/L 36, 45 with the fine, so sum stays 0.1 V above drain and under 0.75 V at ss_cold
-xmc2 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2
-xmc3 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2
-xmc4 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2
+xmc1 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2 $ W/L 20, 25 with the fine; 1.5 um long for a low g_m/I at J = 30 uA, while sum stays under 0.75 V at 150 uA and 0.1 V over drain at 50 uA at ss_cold
+xmc2 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2
+xmc3 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2
+xmc4 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2
 
 * Fine memory, one fifth, so its loop settles the coarse error within epsilon
-xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=2 $ one finger group of the coarse, so the two interdigitate
-xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ 0.68 pF, so C_gf / g_mf is 2.2 ns at ff_hot, under epsilon / 5; sampled noise falls with it
+xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2 $ one finger group of the coarse, so the two interdigitate
+xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.68 pF, so C_gf / g_mf is 2.2 ns at ff_hot, under epsilon / 5; sampled noise falls with it
 
 * Memory switches
 xsc gc p1c sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smallest allowed, least charge on gc

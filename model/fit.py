@@ -21,7 +21,7 @@ FIRST_PERIODS = 7
 LEVEL_PERIODS = 2
 
 # Fine steps at 150, 200 and 250 uA of memory current
-J_UA = 100
+J_UA = 30
 FINE_LEVELS_UA = (50, 100, 150)
 FINE_STEP_UA = 2
 FINE_STEP_AT = 70e-9

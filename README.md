@@ -4,7 +4,7 @@ pacsi is a current-mode track-and-hold for the inductor-current sense path of a 
 
 ```
         vdd ─────────┬───────────────────────────────┬───────────────┐
-  iref ─► pacsi_bias ┤ J = 100 uA           pacsi_outmirror          │
+  iref ─► pacsi_bias ┤ J = 30 uA            pacsi_outmirror          │
           vbn vbp vref ───────────────────► regulated input at vref, │
                      ▼                      regulated-cascode output ├─► out ─► diode + 0.5 pF
   in ─► S_in (p2b) ─► sum ◄── S_out (p2) ──► hold    keep-alive (p2b)│
