@@ -8,8 +8,11 @@ xmc3 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 
 xmc4 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2
 
 * Fine memory, one fifth, so its loop settles the coarse error within epsilon
+* The fine loop is slower than C_gf / g_mf. The model's fit gives 5.6 ns at tt and 5.9 to 10.9 ns at ss_cold,
+* since the sense mirror's capacitance at in and sum and R_on(Sf) C_gf, about 2.5 ns at ss_cold, lie inside it.
+* The bound that holds is on the whole loop against epsilon, 16.9 ns at ss_cold, and the injection row checks it.
 xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2 $ one finger group of the coarse, so the two interdigitate
-xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.68 pF, so C_gf / g_mf is 2.2 ns at ff_hot, under epsilon / 5; sampled noise falls with it
+xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.83 pF, C_gf / g_mf 4.1 ns at mid-scale and 125 C
 
 * Memory switches
 xsc gc p1c sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smallest allowed, least charge on gc
@@ -18,10 +21,9 @@ xsf gf p1 sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * Input, dump and output switches, in fingers of 8 um as drawn, since 4 um fingers cost 6 dB of THD at ss_cold
 xsin in p2b sum vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ wide, since at ss_cold its drop moved in by 0.3 V and the sense mirror lost 3 uA nonlinearly
 xsdump in p2d dump vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ matches S_in, so in stays put between phases
-xmdump dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ W/L 40 holds in near the sampling level
-xmdump2 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xmdump3 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xmdump4 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xmdump5 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmdump dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2 $ four memory finger groups, W/L 20, so in sits near the level that sum sampled
+xmdump2 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2
+xmdump3 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2
+xmdump4 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2
 xsout sum p2 hold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ under 25 mV at 150 uA at ss_cold, so sum stays near vref and the cascode keeps its Vds
 .ends pacsi_memory
