@@ -19,6 +19,7 @@ ROWS = [
     ("switch_drive_p1", "switch gate drive on ``sum``, vdd - sum"),
     ("switch_drive_p2", "switch gate drive on ``hold``, vdd - hold"),
     ("aj", "J drain ``aj``"),
+    ("j_margin", "J's saturation margin, vdd - aj - abs(Vdsat)"),
     ("vcb", "J cascode gate ``vcb``"),
     ("vmg_p2", "mirror gate ``vmg`` on the read"),
     ("vcin_p2", "input cascode gate ``vcin`` on the read"),

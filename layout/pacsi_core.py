@@ -50,7 +50,7 @@ DEVICES = [
 CAPACITORS = [
     ("xcjc", "vcb", "vss", 13, 13),
     ("xcf", "gf", "vss", 20.4, 20.4),
-    ("xccomp", "vcg", "vss", 3.6, 3.6),
+    ("xccomp", "vcg", "vss", 3, 3),
 ]
 
 # The vbp filter, one bank above the rows on a shared vdd bottom plate

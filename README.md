@@ -2,6 +2,8 @@
 
 pacsi is a current-mode track-and-hold for the inductor-current sense path of a multiphase buck controller, on SKY130. It samples the sensed phase current (100 uA plus or minus 50 uA from the sense mirror) at 10 MS/s and holds it for a current-sharing comparator and a telemetry converter. The cell is a second-generation switched-current memory with two-step clock-feedthrough compensation. Its memory is split into a coarse and a fine nfet_01v8_lvt that sample in parallel. The coarse switch opens first, at the fall of p1c, and the fine transistor, still diode-connected, absorbs the coarse switch's error before p1 falls about 13 ns later. On phase 2 the held current leaves through a regulated-cascode PMOS mirror into the comparator.
 
+The cell uses only the specification's devices. Every transistor is an nfet_01v8 or a pfet_01v8, except the memory, its cascode and the replicas of a memory finger (the `vref` replica and the dump diodes), which are nfet_01v8_lvt, and every capacitor is a cap_mim_m3_1. A unit test reads every cell and fails on any other model.
+
 ```
         vdd ─────────┬───────────────────────────────┬───────────────┐
   iref ─► pacsi_bias ┤ J = 30 uA            pacsi_outmirror          │

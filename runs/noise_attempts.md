@@ -38,3 +38,29 @@ In attempt 10 at tt the read part's devices add to 135 nA. The core's devices gi
 The core's share alone is out of reach of the read path. In a hand run on the first cut (build/scratch), the core's density in the read part was about 10 pA per root hertz at 10 MHz, and its part from 100 kHz to 10 MHz, mostly flicker, 46 nA. We take 9.5 pA per root hertz for its white part. Two equal poles that settle a 50 uA step to 30 nA in the 45 ns of the read have 4.7 ns each and a noise bandwidth of 27 MHz, which passes 49 nA of the white part, so the core alone gives at least 67 nA of read part. With the sampled part at 87 nA at ff_hot, the row would read at least 110 nA there with a noiseless mirror. The row stays missed with its best figure, 168.4 nA at ff_hot. One fact bears on the estimate itself. The memory fingers give to both parts, and for noise well below the sample rate the noise that they leave on the held gates at sampling and the noise that they add during the read are nearly the same and cancel in the output, which two separate .noise states cannot show.
 
 In the CI run of commit b385239 on a clean clone, attempt 10 read 158.6 nA at tt, 148.9 nA at ss_cold and ss_hot and 168.4 nA at ff_hot, as in the hand runs, but it cost the injection row (4.26 at ss_hot, 4.62 at ss_cold). The output cascode xmcout then became a pfet_01v8_lvt, which brought the ratio back without moving the noise (158.6 nA at tt in `signoff sim signoff/pacsi.toml noise --corner tt --out build/fix_noise_tt`, 168.4 nA at ff_hot in a copy of the working tree). The design failures explain it.
+
+## Attempts on the cell's bias
+
+From attempt 11 the settling bench reads the held current at the load's diode, as the noise bench does, and every figure below is read there. Attempt 11 was run at commit d68b5cb with the core drawn and extracted (`signoff sim signoff/pacsi.toml BENCH --corner CORNER --out build/x11_BENCH_CORNER`), and on the schematic of its parent 4345bae where the folder starts with a11 or w11. The sampled and read parts are given at tt, at ss (ss_cold and ss_hot run the row at the same 125 C and supply, so we ran ss_hot) and at ff_hot.
+
+| Attempt | Change | Sampled part tt / ss / ff_hot | Read part tt / ss / ff_hot | Total tt / ss / ff_hot | Settling at ss_hot | Mirror phase margin at ff_hot | Outcome |
+|---|---|---|---|---|---|---|---|
+| 11 | J at 30 uA in three fingers, the `vref` replica at 13 uA, the memory at W/L 25 in fingers of 3.8/1.5, the fine capacitor 0.83 pF, J's follower and amplifier four and three times wider, the boost amplifier at 24 fingers, the dump diodes four memory finger groups | 43.2 / 40.7 / 45.5 nA | 123.5 / 116.6 / 130.8 nA | 130.9 / 123.5 / 138.4 nA | 202.1 nA extracted, 176.6 nA on the schematic (build/a11_settling_ss_hot) | 52.6 deg (build/x11_stability_ff_hot) | missed; the sampled part met its share |
+
+In attempt 11 `sum` reads 0.728 V at ss_cold and 150 uA, the cascode keeps 0.111 V at 50 uA and J keeps 0.108 V over its Vdsat (op runs at the four corners in a copy of the working tree with the same sizes), and the injection ratio is 7.9 at ss_cold and 8.1 at ss_hot on the schematic with memory fingers of 4/1.5 (build/w11b_injection_*). Power at tt fell from 1.167 to 1.02 mW. With J at 30 uA a wider memory would bring `sum` down, but the Vgs step from 80 to 180 uA grows as J falls, so `sum` at 150 uA and the cascode's Vds at 50 uA now bound the memory's W/L from both sides. Fingers of 4/1.5 put the cascode at 0.094 V, and fingers of 3.3/1.5 put `sum` at 0.745 V. The boost amplifier's four more fingers put `drain` 7 mV lower, which gives both rows their margin. The wider amplifier loads `drain`, and the boost's phase margin at ff_hot fell to 62.6 deg on the schematic. On the extracted core, whose `vcg` wiring adds to the 20 fF, it is 68.1 deg. A 26 fF capacitor gave 64.0 deg on the schematic, but on the extracted core it slowed the cascode after a step up, whose settling read 196 nA against 173 nA with 20 fF.
+
+### The floor against J and the memory's g_m/I
+
+The record's earlier floor took the core's part from 100 kHz to 10 MHz and then the white part over the read's whole noise bandwidth, so the white part below 10 MHz was counted twice. Counted once, the memory's parts follow from its total g_m, that is from g_m/I times the memory's current J + I_in. The read part of the memory goes as the square root of its g_m over a fixed read bandwidth. Its sampled part goes as kT gamma sum(g_m) / tau_f with tau_f = C_gf / g_mf, so as the g_m itself over the square root of C_gf. Runs on the schematic at tt and 125 C bear both laws out. At commit 3a021ec (J = 100 uA, g_m/I of the fine memory 8.4 per volt) the ten memory fingers gave 66.4 nA sampled and 58.7 nA read, and at commit 4345bae (J = 30 uA, 7.8 per volt, C_gf from 0.68 to 0.83 pF) 38.7 nA and 46.3 nA, where the laws predict 36.3 and 45.6 nA from the first point. The core's other devices, J, the reference chain, the boost and the switches, gave 53.3 and 50.0 nA at J = 100 uA and 22.4 and 30.0 nA at J = 30 uA.
+
+The table scales the memory from the J = 30 uA point, and the core's other devices with the square root of J below it. The floor is the row with a noiseless output mirror, and the mirror's allowance is what the mirror's read part may then add within 100 nA.
+
+| J | g_m/I of the memory | Sampled part | Core's read part | Floor | Mirror's allowance |
+|---|---|---|---|---|---|
+| 100 uA | 8.4 per volt | 88.7 nA | 77.8 nA | 117.9 nA | none |
+| 30 uA | 7.8 per volt | 44.7 nA | 55.2 nA | 71.0 nA | 70.4 nA |
+| 30 uA | 6.0 per volt | 37.3 nA | 50.5 nA | 62.7 nA | 77.9 nA |
+| 10 uA | 7.8 per volt | 35.2 nA | 46.0 nA | 57.9 nA | 81.5 nA |
+| 10 uA | 6.0 per volt | 28.3 nA | 41.2 nA | 50.0 nA | 86.6 nA |
+
+At J = 100 uA the core alone was over the row, which the earlier floor hid by putting the sampled part at 87 nA and the read part at 67 nA or more. At J = 30 uA the core leaves the output mirror 70 nA, where its read part is 110 nA at tt in attempt 11. A lower J or g_m/I gains little more, since settling after a step down to 50 uA already sets the row's margin, and `sum` at ss_cold bounds the g_m/I. The output mirror's gate drive is the lever left.
