@@ -2,14 +2,14 @@
 .subckt pacsi_outmirror vdd vss hold out p2b vbn vbp vref
 
 * Main mirror, four equal fingers a side
-xmin1 ain vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 114 um2 a side at 0.18 V overdrive meets the offset row
-xmin2 ain vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmin3 ain vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmin4 ain vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout1 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout2 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout3 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout4 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1.1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmin1 ain vmg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 115 um2 a side for the offset row, 1.6 um long for a low g_m/I, since the output devices' own noise reaches out unfiltered
+xmin2 ain vmg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1.6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmin3 ain vmg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1.6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmin4 ain vmg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1.6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmout1 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1.6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmout2 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1.6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmout3 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1.6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmout4 aout vmg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1.6 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * Input cascode, regulated so that hold sits at vref
 xmcin ain vcin hold vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ NMOS, so its source holds hold low-ohmic; wide, so vcin stays 0.15 V under vdd at ss_cold
@@ -24,32 +24,36 @@ xccin vcin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the hold 
 * its current is folded into the vmg diode. Above the crossover, whatever noise reaches vmg
 * goes to the output, so the fold and its copy run at a low g_m/I and copy one to one.
 xmshin lsin lsin ain ain sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ level shift diode, PMOS like the sense device so the trip tracks it
-xmshbin lsin vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, equal to the output side's
-xmp1 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.35 V overdrive, sets ain about 0.35 V under vdd; W/L 7, since the fold carries the vmg diode's current, and 0.7 um long, so that the lsin pole stays above the crossover
-xmp2 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp3 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp4 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmfold1 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ about 0.27 V overdrive, for a low g_m/I, since the fold's noise reaches vmg above the crossover
-xmfold2 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xmfold3 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xmfold4 fold fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xmg vmg fold vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ copies the fold once, so that the fold's and the sense's noise reach vmg undoubled
-xmd vmg vmg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ carries about the input's current, short for a small gate
-xcain1 ain vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 $ 2.2 pF, crossover near 40 MHz under the vmg pole; more slows the read's settling at ss_hot
-xcain2 ain vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xmshbin lsin vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.3 uA, equal to the output side's; its current leaves ain, so its noise reaches out below the crossover
+xmp1 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ about 0.35 V overdrive, sets ain about 0.48 V under vdd; wide, since the fold carries the vmg diode's current
+xmp2 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmp3 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmp4 fold lsin vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmfold1 fold fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.27 V overdrive, for a low g_m/I, since the fold's noise reaches vmg above the crossover
+xmfold2 fold fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmfold3 fold fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmfold4 fold fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmg vmg fold vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copies the fold once, so that the fold's and the sense's noise reach vmg undoubled
+xmd vmg vmg vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=1.6 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ about 1.7 times the output's current, so the drive's noise reaches the output devices at about 0.6; as long as they, so the ratio holds over corners
+* Bypass of the level shift above its g_m/C corner near 3 MHz, so that neither the shift nor its bias
+* moves lsin in the band that reaches the output. It also removes the lsin pole from the loop.
+xcbin ain lsin sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+xcain1 ain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 1.6 pF, crossover under the vmg pole; more slows the read's settling at ss_hot
+xcain2 ain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Output cascode and its amplifier, one finger of the sense stage, so aout settles where ain does
 xmcout out vcout aout aout sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ 0.15 um long, where the threshold is about 0.17 V lower, so vcout keeps the fold finger xmnout saturated at ss_cold
 xmshout lsout lsout aout aout sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmshbout lsout vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpout vcout lsout vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sense finger
-xmnout vcout fold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ one fold finger
+xmshbout lsout vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcbout aout lsout sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ bypass, as on the input side
+xmpout vcout lsout vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ one sense finger
+xmnout vcout fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one fold finger
 xccout vcout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the output cascode loop, the cascode gate itself is bootstrapped
 
 * Read filter
 * With the load's diode, this is the one pole after the output device and its cascode, whose own noise
 * no gate filter reaches. More costs settling at ss_hot, where the diode at 50 uA is slowest.
-xcout out vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.2 pF; at 2.5 pF the down step's settling at ss_hot passes 200 nA
 
 * Keep-alive
 xmka1 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies of the vbn master, 100 uA
