@@ -8,11 +8,11 @@ xmc3 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 
 xmc4 drain gc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2
 
 * Fine memory, one fifth, so its loop settles the coarse error within epsilon
-* The fine loop is slower than C_gf / g_mf. The model's fit gives 5.6 ns at tt and 5.9 to 10.9 ns at ss_cold,
-* since the sense mirror's capacitance at in and sum and R_on(Sf) C_gf, about 2.5 ns at ss_cold, lie inside it.
+* The fine loop is slower than C_gf / g_mf. The model's fit gives 6.4 ns at tt and 6.6 to 10.9 ns at ss_cold,
+* since the sense mirror's capacitance at in and sum and R_on(Sf) C_gf, about 3 ns at ss_cold, lie inside it.
 * The bound that holds is on the whole loop against epsilon, 16.9 ns at ss_cold, and the injection row checks it.
 xmf drain gf vss vss sky130_fd_pr__nfet_01v8_lvt w=3.8 l=1.5 ad=1.102 as=1.102 pd=8.38 ps=8.38 m=2 $ one finger group of the coarse, so the two interdigitate
-xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.83 pF, C_gf / g_mf 4.1 ns at mid-scale and 125 C
+xcf gf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF, C_gf / g_mf 4.9 ns at mid-scale and 125 C; a larger C_gf takes a smaller step from Sf, and 0.83 and 0.68 pF left the injection ratio at ss_cold at 5.5 and 5.1, against 5.8
 
 * Memory switches
 xsc gc p1c sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smallest allowed, least charge on gc

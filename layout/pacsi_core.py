@@ -49,7 +49,7 @@ DEVICES = [
 # MIMs: name, top plate, bottom plate, W, L
 CAPACITORS = [
     ("xcjc", "vcb", "vss", 13, 13),
-    ("xcf", "gf", "vss", 20.4, 20.4),
+    ("xcf", "gf", "vss", 22.4, 22.4),
     ("xccomp", "vcg", "vss", 3, 3),
 ]
 
