@@ -215,3 +215,63 @@ The read path was redesigned for the noise row, and the change had a review of i
      - minor
      - Open. It is a design failure note, and the model's row is judged on the design at typical.
      - model_thd, model_injection and the fine_capacitor fault
+
+The quieter cell
+----------------
+
+A review of commit 7c932c5, by one reviewer who had no part in the design and worked by reading and hand calculation, gave findings 11 to 17 of the plan's review, and its issue asked for two more repairs, the hold-mode feedthrough and the fine memory's comments. Entries 29 to 37 answer them in that order. Figures named as hand runs come from ``signoff sim`` runs of the commit named, one bench at one corner, with the core drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The noise bench read the held current at the load's diode, and the other benches at ``out``, which also carries the load capacitance's current and settles first. At ss_hot settling read 175.6 nA at the diode against 165.4 nA at ``out``.
+     - serious
+     - Every bench, the model's fit and the datasheet's plots read ``i(vdiode)``, the current that the comparator copies.
+     - every row at every corner
+   * - 30
+     - The output cascode xmcout was a pfet_01v8_lvt, outside the specification's device list, and hid that the one fold finger xmnout left saturation at ss_cold.
+     - serious
+     - xmcout is a pfet_01v8 of 0.15 um, whose threshold is about 0.17 V lower than at 0.5 um, so ``vcout`` keeps xmnout saturated. A unit test reads every cell and fails on a model outside the list, or on a low-threshold device that is not the memory, its cascode or a replica of a memory finger.
+     - ``tests/test_devices.py``, injection row at every corner
+   * - 31
+     - J sat at the edge of triode at ss_cold, 0.185 V across it against about 0.2 V of overdrive.
+     - serious
+     - J's follower and amplifier are four and three times wider, so ``aj`` regulates lower. J keeps 0.108 V over its Vdsat at ss_cold and 50 uA (hand run of commit c4a93a2, build/x13_op), and the op bench prints the margin from a bench copy of one J finger.
+     - row ``j_headroom`` at every corner, the operating points
+   * - 32
+     - On the extracted core a full-span input change on phase 2 moved the held current by about 80 nA at tt. Extraction coupled ``in`` and ``dump`` to ``gc`` across one island gap and between neighbouring rows, and 0.14 fF of it moved the held current by 50 nA.
+     - serious
+     - The dump switch stands farthest from the held switches, the dump diodes a row away from the memory, and the tracks of ``in`` and ``dump`` farthest from the held tracks. The layout script asserts the separation. The shift is 2.5 to 4.4 nA at the four corners (hand runs of commit d68b5cb, build/x11_feedthrough_*).
+     - row ``hold_feedthrough`` from the feedthrough bench at every corner
+   * - 33
+     - The fine memory's comment gave C_gf / g_mf as 2.2 ns under epsilon / 5, while the model's fit gave 3.04 ns, and the plan's bound R_on(Sf) C_gf of 0.5 ns had grown to about 2 ns at ss_cold unrecorded.
+     - minor
+     - The comment now gives C_gf / g_mf (4.9 ns at mid-scale and 125 C) and the fit's whole loop, 6.4 ns at tt and 6.6 to 10.9 ns at ss_cold, with the sense mirror's capacitance and R_on(Sf) C_gf of about 3 ns inside it. The bound that holds is on the whole loop against epsilon, and the injection row is its check.
+     - injection row at every corner, the model's injection row
+   * - 34
+     - The noise record's floor counted the white part below 10 MHz twice, and J = 100 uA, which the input never needs, doubled the memory's current, g_m and noise.
+     - serious
+     - J is 30 uA, the memory W/L 25 at 1.5 um, the fine capacitor 1.0 pF, and the output mirror's level shifts are bypassed above about 3 MHz with its ``vmg`` diode at 1.7 times the output current. The floor is redone against J and the memory's g_m/I in the noise record, which gives attempts 11 to 14. The row now meets at every corner.
+     - noise row at every corner, ``runs/noise_attempts.md``
+   * - 35
+     - The crossings and the operating points described older circuits, and the mirror's phase margin at ff and -40 C had never run.
+     - serious
+     - Both are regenerated from the circuit of commit 3c7707f, every bench at every crossing.
+     - ``doc/crossings.rst``, ``doc/operating_points.rst``
+   * - 36
+     - THD was judged without noise, while one record of 64 samples at 125 C carries noise in the harmonic bins.
+     - minor
+     - The datasheet gives THD with the noise of one such record beside the noiseless figure, and the budget takes its noise at 125 C.
+     - the datasheet
+   * - 37
+     - CI took 2023 s, half of it in faults, since coarse_phase reran the injection bench at three corners.
+     - minor
+     - coarse_phase is judged by the typical function row, and fine_capacitor by the model's injection row from a fit-only bench. The injection bench and the model's staircase take two periods a level.
+     - the CI wall time in the README

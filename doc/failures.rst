@@ -139,3 +139,15 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - ``make budget`` and the datasheet's tests failed after the noise bench's change
      - Both read the read part by the old shaping of the output current with the load's 0.5 pF, which the noise bench no longer used.
      - The noise bench's post script gives the sampled and read parts to both, so the three cannot drift apart.
+   * - With J at 30 uA, fingers of 4/1.5 left the cascode 0.094 V at ss_cold and 50 uA, and fingers of 3.3/1.5 put ``sum`` at 0.745 V at 150 uA
+     - A lower J makes the memory's current swing from 80 to 180 uA instead of 150 to 250 uA, so its Vgs step across the input range grows, while ``drain`` sits where the boost amplifier puts it.
+     - Fingers of 3.8/1.5 and a boost amplifier of 24 fingers, which puts ``drain`` 7 mV lower. ``sum`` reads 0.728 V and the cascode 0.111 V at ss_cold.
+   * - Settling at ss_hot read 202 nA on the extracted core with J at 30 uA (commit d68b5cb), against 177 nA on the schematic
+     - A copy of the deck that saved the held gates showed the sample after the step down within about 12 nA, so the rest was the read's from the keep-alive level to 50 uA. Layout alone moved the figure by 20 nA or more either way. On the core of J = 100 uA, the drawing that keeps ``in`` away from the held gates read 222 nA where the one before it read 175 nA, and none of three drawings between them came back under 200 nA. A 26 fF boost capacitor had also slowed the step up, to 196 nA.
+     - The output mirror of attempts 12 to 14 settles the read faster, and the boost capacitor is back at 20 fF. Settling reads 177 nA at ss_hot, now set by the step up.
+   * - The injection ratio fell to 4.75 at ss_hot on the extracted core with 2.2 pF on ``out`` (commit c4a93a2)
+     - The read from the keep-alive level leaves a residue that grows with the step, and both copies of the injection bench carry it, so it counts against the two-step cell's spread.
+     - 1.8 pF on ``out`` and the fine capacitor at 1.0 pF, which takes a smaller step from Sf. The ratio is 6.92 at ss_hot and 5.82 at ss_cold in hand runs.
+   * - The fine memory's fitted time constant at ss_cold is 10.9 ns at 180 uA against 6.6 ns at 130 uA (commit 3c7707f), where it should fall with current
+     - Not found. The core of J = 100 uA showed the same rise at the top of the range at ss_cold (4.7 against 3.3 ns). One candidate is the sense mirror of the fixture near its headroom there, since ``in`` sits at 0.718 V at 150 uA.
+     - None yet. The injection and function rows at ss_cold hold, and the crossings cover ss at -40 C with low passives.
