@@ -19,32 +19,36 @@ The cell uses only the specification's devices. Every transistor is an nfet_01v8
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit b832fdc on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt.
+Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit 445629b on a clean clone, whose circuit is that of commit 3c7707f, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| Held minus input, full-range sine, typical | 2 uA | 0.72 uA | tt | extracted core | met |
-| Held minus input, full-range sine | 2 uA | 0.83 uA | ff_hot | extracted core | met |
-| Power, full-range input | 1.3 mW | 1.167 mW | tt | extracted core | met |
-| Settling after a full-span step at 10 MS/s | 200 nA | 165 nA | ss_hot | extracted core | met |
-| Settling at ff_hot and 1.71 V | 200 nA | 123 nA | ff_hot | extracted core | met |
-| THD, +/-25 uA at 1.094 MHz | -50 dBc | -64.0 dBc | tt | extracted core | met |
-| Injection ratio, one-step over two-step | 5 | 7.61 | ss_hot | extracted core | met |
-| Sampled output noise at 125 C, an estimate | 100 nA | 168 nA | ff_hot | extracted core | missed, pending |
-| Phase margin, gain boost | 60 deg | 72.8 deg | ff_hot | extracted core | met |
-| Phase margin, gain boost, core alone | 60 deg | 72.8 deg | ff_hot | extracted core | met |
-| Phase margin, bias regulated cascode | 45 deg | 77.8 deg | ss_cold | extracted core | met |
-| Phase margin, output mirror loops | 45 deg | 52.5 deg | ff_hot | extracted core | met |
-| Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | -3.25 uA | tt | extracted core | met |
-| Epsilon, and at fast and cold and at 20 MS/s | 10 to 25 ns | 11.9 to 16.9 ns | ff_hot, ss_cold | generator schematic | met |
-| Headroom of `sum` at 150 uA | 0.75 V | 0.715 V | ss_cold | extracted core | met, within 10 % |
-| Cascode Vds at 50 uA | 0.1 V | 0.115 V | ss_cold | extracted core | met |
-| Model THD against the transistors | 3 dB | 0.34 dB | tt | model | met |
-| Model injection error over the range (project row) | 2 uA | 0.72 uA | tt | model | met |
-| Settling at 20 MS/s (stretch) | 200 nA | 778 nA | tt | extracted core | missed, stretch |
-| THD at typical (stretch) | -58 dBc | -64.0 dBc | tt | extracted core | met, stretch |
+| Held minus input, full-range sine, typical | 2 uA | 1.08 uA | tt | extracted core | met |
+| Held minus input, full-range sine | 2 uA | 1.38 uA | ff_hot | extracted core | met |
+| Power, full-range input | 1.3 mW | 1.250 mW | tt | extracted core | met, within 10 % |
+| Settling after a full-span step at 10 MS/s | 200 nA | 177 nA | ss_hot | extracted core | met |
+| Settling at ff_hot and 1.71 V | 200 nA | 154 nA | ff_hot | extracted core | met |
+| THD, +/-25 uA at 1.094 MHz | -50 dBc | -56.1 dBc | tt | extracted core | met |
+| Injection ratio, one-step over two-step | 5 | 5.82 | ss_cold | extracted core | met |
+| Sampled output noise at 125 C, an estimate | 100 nA | 90.4 nA | ff_hot | extracted core | met |
+| Phase margin, gain boost | 60 deg | 67.6 deg | tt | extracted core | met |
+| Phase margin, gain boost, core alone | 60 deg | 67.6 deg | tt | extracted core | met |
+| Phase margin, bias regulated cascode | 45 deg | 65.2 deg | tt | extracted core | met |
+| Phase margin, output mirror loops | 45 deg | 58.2 deg | ff_hot | extracted core | met |
+| Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | -2.96 uA | tt | extracted core | met |
+| Epsilon, and at fast and cold and at 20 MS/s | 10 to 25 ns | 11.9 to 16.8 ns | ff_hot, ss_cold | generator schematic | met |
+| Headroom of `sum` at 150 uA | 0.75 V | 0.728 V | ss_cold | extracted core | met, within 10 % |
+| Cascode Vds at 50 uA | 0.1 V | 0.111 V | ss_cold | extracted core | met |
+| J's saturation margin (project row) | 0.05 V | 0.108 V | ss_cold | extracted core | met |
+| Hold feedthrough of a full-span step on phase 2 (project row) | 40 nA | 5.0 nA | ff_hot | extracted core | met |
+| Model THD against the transistors | 3 dB | 2.44 dB | tt | model | met, within 20 % |
+| Model injection error over the range (project row) | 2 uA | 1.02 uA | tt | model | met |
+| Settling at 20 MS/s (stretch) | 200 nA | 672 nA | tt | extracted core | missed, stretch |
+| THD at typical (stretch) | -58 dBc | -56.1 dBc | tt | extracted core | missed, stretch |
 
-The run of pacsi_core ends SIGNOFF PASS. The run of pacsi ends SIGNOFF OPEN, because the noise row is pending, so the whole cell is not signed off. Its three planted faults (mirror_finger, coarse_phase and fine_capacitor) are caught. The only row within 10 % of its limit is the headroom of `sum` at ss_cold. The noise row is missed by about two thirds, as `signoff/pending` explains. That CI run took 1956 s on 8 cores. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, from the circuit before the read path changed. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run, and the operating points at every corner are in `doc/operating_points.rst`, from the first cut.
+Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` is empty. That CI run took 1146 s on 8 cores. Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
+
+The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing on the circuit of commit 3c7707f. Every binding row is met there except power at ff, 125 C and 1.89 V with high passives, 1.354 mW. The specification states power at typical only, so this is no row of it, and we made no project row of it. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 3c7707f.
 
 ## The drawn core
 
@@ -80,4 +84,4 @@ The specification asks for no synthesisable logic, because the phase generator i
 
 ## Open work
 
-The list of what is not met is `signoff/pending`, which CI prints. It holds the noise row alone. The quieter read path took the row from 256 to 273 nA down to 149 to 168 nA, and `runs/noise_attempts.md` records ten attempts and the analysis of the floor, which puts the row at 110 nA or more at ff_hot with this core. The error budget in `doc/budget.rst` and the model's records under `runs/model/` were made from the circuit of commit b0cfc18 on a clean clone, as was `doc/datasheet.rst`.
+`signoff/pending`, which CI prints, is empty. The noise row met with the cell's bias lowered to J = 30 uA and the output mirror's gate drive redesigned, and `runs/noise_attempts.md` records attempts 1 to 14 and the floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` and the model's records under `runs/model/` were made from the circuit of commit 3c7707f, in a working tree whose uncommitted changes were to documents only, which their files mark as 3c7707f-dirty. `doc/datasheet.rst` takes the CI run named above, that budget and those records.

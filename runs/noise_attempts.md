@@ -67,12 +67,12 @@ At J = 100 uA the core alone was over the row, which the earlier floor hid by pu
 
 ## Attempts on the output mirror's gate drive
 
-Attempts 12 and 13 change the output mirror alone, on top of attempt 11. They are hand runs on the schematic of a copy of the working tree at commit 4345bae (`signoff sim ... --schematic --out build/NAME`), and attempt 13 was committed as ac2764c. Attempt 14 is attempt 13 with two capacitors changed, run with the core drawn and extracted at commit 3c7707f, and on the extracted core in copies of the working tree where a folder is not under build/.
+Attempts 12 and 13 change the output mirror alone, on top of attempt 11. They are hand runs on the schematic of a copy of the working tree at commit 4345bae (`signoff sim ... --schematic --out build/NAME`), and attempt 13 was committed as ac2764c. Attempt 14 is attempt 13 with two capacitors changed. Its figures come from the CI run of commit 445629b on a clean clone, whose circuit is that of commit 3c7707f, with the core drawn and extracted, and the side runs named below from copies of the working tree with the core extracted, since removed.
 
 | Attempt | Change | Sampled part tt / ss / ff_hot | Read part tt / ss / ff_hot | Total tt / ss / ff_hot | Settling at ss_hot | Mirror phase margin at ff_hot | Outcome |
 |---|---|---|---|---|---|---|---|
 | 12 | a 2 pF MIM from `ain` to `lsin` and from `aout` to `lsout` across each level shift, the level shifts at 2.3 uA, the `vmg` diode 125/1.6 at about 176 uA with its fold and sense scaled with it, the main devices 18/1.6, 1.6 pF on `ain` and 2.0 pF on `out` | 44.7 / 42.0 / 47.4 nA | 71.1 / 65.9 / 76.9 nA | 84.0 / 78.1 / 90.3 nA (x_v1_n_*) | 121.2 nA (x_v1_settling_ss_hot) | 58.2 deg (a12_stability_ff_hot) | met on the schematic |
 | 13 | as 12 with 2.2 pF on `out` | 44.7 / 42.0 / 47.4 nA | 68.7 / 63.6 / 74.3 nA | 82.0 / 76.2 / 88.1 nA (x_v6_n_*) | 118.5 nA (x_v6_settling_ss_hot) | 58.2 deg (a13_stability_ff_hot) | met on the schematic. On the extracted core at commit c4a93a2 the row read 81.1 / 75.5 / 87.1 nA and settling 163.9 nA (build/x13_*), but the injection ratio fell to 4.75 at ss_hot (build/x13_injection_ss_hot), so not kept |
-| 14 | as 13 with 1.8 pF on `out` and the fine capacitor at 1.0 pF | not run apart | not run apart | 90.4 nA at ff_hot (vB1 noise_ff_hot) | 177.4 nA (vB1 settling_ss_hot) | not run apart | met, kept; the CI run of the README gives every corner |
+| 14 | as 13 with 1.8 pF on `out` and the fine capacitor at 1.0 pF, commit 3c7707f | 40.9 / 38.6 / 43.2 nA | 73.6 / 68.2 / 79.4 nA | 84.2 / 78.4 / 90.4 nA | 177.4 nA | 58.2 deg | met, kept |
 
-The bypass capacitors do most of the work. Above the level shift's g_m/C corner, near 3 MHz, neither the shift nor its bias moves the sense devices' gates, and the read part at tt fell from 123.8 to 99.9 nA with them alone. The `vmg` diode at 1.7 times the output current passes the drive's noise to the output devices at a gain of about 0.6 instead of 1.1, and the longer main devices lower their own g_m/I. Power at tt rose to 1.25 mW against the row's 1.3 mW. In attempt 13 the read after a step from the keep-alive level left a residue that grows with the step, which both copies of the injection bench carry, so the ratio fell under 5 at ss_hot. With 1.8 pF on `out` and 0.83 pF on `gf` it read 6.48 at ss_hot and 5.54 at ss_cold, and the fine capacitor at 1.0 pF, which takes a smaller step from Sf, raised them to 6.92 and 5.82 (vB1 and vB2, copies of the working tree). With 0.68 pF the ratio at ss_cold fell to 5.13. Settling at ss_hot is 177.4 nA, now set by the step up, whose sampling at 180 uA waits on the fine loop.
+The bypass capacitors do most of the work. Above the level shift's g_m/C corner, near 3 MHz, neither the shift nor its bias moves the sense devices' gates, and the read part at tt fell from 123.8 to 99.9 nA with them alone. The `vmg` diode at 1.7 times the output current passes the drive's noise to the output devices at a gain of about 0.6 instead of 1.1, and the longer main devices lower their own g_m/I. Power at tt rose to 1.25 mW against the row's 1.3 mW. In attempt 13 the read after a step from the keep-alive level left a residue that grows with the step, which both copies of the injection bench carry, so the ratio fell under 5 at ss_hot. With 1.8 pF on `out` and 0.83 pF on `gf` it read 6.48 at ss_hot and 5.54 at ss_cold, and the fine capacitor at 1.0 pF, which takes a smaller step from Sf, raised them to 6.92 and 5.82 (copies of the working tree named vB1 and vB2). With 0.68 pF the ratio at ss_cold fell to 5.13. Settling at ss_hot is 177.4 nA, now set by the step up, whose sampling at 180 uA waits on the fine loop.
