@@ -153,4 +153,4 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - None yet. The injection and function rows at ss_cold hold, and the crossings cover ss at -40 C with low passives.
    * - THD at tt fell from -64.0 to -56.1 dBc between the CI runs of commits b832fdc and 445629b, so the THD stretch row of -58 dBc is missed
      - The error budget at tt (``make budget`` on the circuit of commit 3c7707f) puts the largest share in settling, -61.0 dBc, then the input node, -67.7 dBc, while injection, hold coupling and the read path each stay under -84 dBc. Settling at 10 MS/s now waits on the fine loop at the top of the range and on the read from the keep-alive level, and both residues follow the input.
-     - None yet. The binding row of -50 dBc holds with 6 dB to spare at every corner and crossing.
+     - None yet. The binding row of -50 dBc holds with about 6 dB to spare at every corner and crossing.
