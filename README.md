@@ -46,7 +46,7 @@ Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run 
 | Settling at 20 MS/s (stretch) | 200 nA | 672 nA | tt | extracted core | missed, stretch |
 | THD at typical (stretch) | -58 dBc | -56.1 dBc | tt | extracted core | missed, stretch |
 
-Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` is empty. That CI run took 1146 s on 8 cores. Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
+Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` holds no row of either configuration. That CI run took 1146 s on 8 cores. Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
 
 The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing on the circuit of commit 3c7707f. Every binding row is met there except power at ff, 125 C and 1.89 V with high passives, 1.354 mW. The specification states power at typical only, so this is no row of it, and we made no project row of it. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 3c7707f.
 
@@ -84,4 +84,4 @@ The specification asks for no synthesisable logic, because the phase generator i
 
 ## Open work
 
-`signoff/pending`, which CI prints, is empty. The noise row met with the cell's bias lowered to J = 30 uA and the output mirror's gate drive redesigned, and `runs/noise_attempts.md` records attempts 1 to 14 and the floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` and the model's records under `runs/model/` were made from the circuit of commit 3c7707f, in a working tree whose uncommitted changes were to documents only, which their files mark as 3c7707f-dirty. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
+`signoff/pending`, which CI prints, holds one row of the project's own. The plan, which is not a file of this project, still gives J = 100 uA and the output mirror's earlier operating point. The noise row met with the cell's bias lowered to J = 30 uA and the output mirror's gate drive redesigned, and `runs/noise_attempts.md` records attempts 1 to 14 and the floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` and the model's records under `runs/model/` were made from the circuit of commit 3c7707f, in a working tree whose uncommitted changes were to documents only, which their files mark as 3c7707f-dirty. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
