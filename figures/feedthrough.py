@@ -3,26 +3,12 @@
 import numpy as np
 
 from figures import MeasurementError
-from figures.held import pairs
-from figures.waves import at, crossings
+from figures.held import pairs, sample_times
+from figures.waves import at
 
 # A full-span step is 50 uA. A record whose input departs from the flat one by less holds no step.
 SMALLEST_STEP = 10e-6
 INSTANT_SLIP = 1e-9
-
-
-def read_instants(wave, vdd, instants, clk="v(clk)"):
-    """Read instant of each sample, as held.pairs() takes it: the next clk rise plus the delay from the clk fall."""
-    t = wave["time"]
-    falls = crossings(t, wave[clk], vdd / 2, rising=False)
-    rises = crossings(t, wave[clk], vdd / 2, rising=True)
-    reads = []
-    for instant in instants:
-        before, after = falls[falls <= instant], rises[rises > instant]
-        if not len(before) or not len(after):
-            raise MeasurementError(f"the sample at {instant:.4g} s has no clk fall before it or no rise after it")
-        reads.append(after[0] + instant - before[-1])
-    return np.array(reads)
 
 
 def step_instant(flat, stepped):
@@ -50,7 +36,8 @@ def held_shift(flat, stepped, vdd):
     when, size = step_instant(flat, stepped)
     flat_instants, _, flat_held = pairs(flat, vdd)
     instants, _, held = pairs(stepped, vdd)
-    later = np.nonzero(read_instants(stepped, vdd, instants) > when)[0]
+    _, reads, _ = sample_times(stepped, vdd)
+    later = np.nonzero(reads > when)[0]
     if not len(later):
         raise MeasurementError(f"no read of {stepped.source} follows its input step at {when:.4g} s")
     k = later[0]

@@ -20,6 +20,13 @@ def pairs(wave, vdd, clk="v(clk)", p1="v(xdut.p1)", iin="i(vin)", iout="i(vdiode
     clk to the fall of p1, where a second cell on the inverted clock would sample.
     """
     t = wave["time"]
+    instants, reads, edge_starts = sample_times(wave, vdd, clk, p1)
+    return instants, at(t, wave[iin], edge_starts - INPUT_LEAD), at(t, wave[iout], reads)
+
+
+def sample_times(wave, vdd, clk="v(clk)", p1="v(xdut.p1)"):
+    """(sampling instant, read instant, start of the p1 edge) of every complete period, as pairs() takes them."""
+    t = wave["time"]
     level = vdd / 2
     clk_falls = crossings(t, wave[clk], level, rising=False)
     clk_rises = crossings(t, wave[clk], level, rising=True)
@@ -47,7 +54,7 @@ def pairs(wave, vdd, clk="v(clk)", p1="v(xdut.p1)", iin="i(vin)", iout="i(vdiode
     instants = np.array([instant for instant, _, _ in samples])
     reads = np.array([read for _, read, _ in samples])
     edge_starts = np.array([start for _, _, start in samples])
-    return instants, at(t, wave[iin], edge_starts - INPUT_LEAD), at(t, wave[iout], reads)
+    return instants, reads, edge_starts
 
 
 def after_periods(wave, vdd, instants, periods, clk="v(clk)"):
