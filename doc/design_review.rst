@@ -253,12 +253,12 @@ A review of commit 7c932c5, by one reviewer who had no part in the design and wo
    * - 33
      - The fine memory's comment gave C_gf / g_mf as 2.2 ns under epsilon / 5, while the model's fit gave 3.04 ns, and the plan's bound R_on(Sf) C_gf of 0.5 ns had grown to about 2 ns at ss_cold unrecorded.
      - minor
-     - The comment now gives C_gf / g_mf (4.9 ns at mid-scale and 125 C) and the fit's whole loop, 6.4 ns at tt and 6.6 to 10.9 ns at ss_cold, with the sense mirror's capacitance and R_on(Sf) C_gf of about 3 ns inside it. The bound that holds is on the whole loop against epsilon, and the injection row is its check.
+     - The comment now gives C_gf / g_mf (4.9 ns at mid-scale and 125 C) and the fit's whole loop, 6.4 ns at tt and 6.6 to 10.9 ns at ss_cold, with the sense mirror's capacitance and R_on(Sf) C_gf of about 3 ns inside it (hand runs of the model_fit bench on the working tree of commit 3c7707f, build/f_model_fit_tt and build/f_model_fit_ss_cold). The bound that holds is on the whole loop against epsilon, and the injection row is its check.
      - injection row at every corner, the model's injection row
    * - 34
      - The noise record's floor counted the white part below 10 MHz twice, and J = 100 uA, which the input never needs, doubled the memory's current, g_m and noise.
      - serious
-     - J is 30 uA, the memory W/L 25 at 1.5 um, the fine capacitor 1.0 pF, and the output mirror's level shifts are bypassed above about 3 MHz with its ``vmg`` diode at 1.7 times the output current. The floor is redone against J and the memory's g_m/I in the noise record, which gives attempts 11 to 14. The row now meets at every corner.
+     - J is 30 uA, the memory W/L 25 at 1.5 um, the fine capacitor 1.0 pF, and the output mirror's level shifts are bypassed above about 3 MHz with its ``vmg`` diode at 1.7 times the output current. The floor is redone against J and the memory's g_m/I in the noise record, which gives attempts 11 to 14. The row now meets at every corner, 78.4 to 90.4 nA in the CI run of commit 445629b.
      - noise row at every corner, ``runs/noise_attempts.md``
    * - 35
      - The crossings and the operating points described older circuits, and the mirror's phase margin at ff and -40 C had never run.

@@ -154,3 +154,12 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - THD at tt fell from -64.0 to -56.1 dBc between the CI runs of commits b832fdc and 445629b, so the THD stretch row of -58 dBc is missed
      - The error budget at tt (``make budget`` on the circuit of commit 3c7707f) puts the largest share in settling, -61.0 dBc, then the input node, -67.7 dBc, while injection, hold coupling and the read path each stay under -84 dBc. Settling at 10 MS/s now waits on the fine loop at the top of the range and on the read from the keep-alive level, and both residues follow the input.
      - None yet. The binding row of -50 dBc holds with about 6 dB to spare at every corner and crossing.
+   * - On the extracted core a full-span input change on phase 2 moved the held current by about 80 nA at tt (commit 7c932c5), where the schematic shows well under 1 nA
+     - Extraction coupled ``in`` and ``dump``, which follow the input while the value is held, to ``gc`` across one island gap in the switch row and between neighbouring rows, and 0.14 fF of that moved the held current by 50 nA.
+     - The dump switch stands farthest from the held switches, the dump diodes a row away from the memory, and the tracks of ``in`` and ``dump`` farthest from the held tracks in each channel. The layout script asserts the separation. The shift is 2.6 to 5.0 nA at the four corners in the CI run of commit 445629b.
+   * - The output cascode xmcout was a pfet_01v8_lvt, which the specification allows only for the memory and its cascode (commit b832fdc)
+     - It had been made lvt so that ``vcout`` sat high enough to keep the one fold finger xmnout saturated at ss_cold, the cause of the injection ratio's fall to 4.26.
+     - xmcout is a pfet_01v8 of 0.15 um, whose threshold is about 0.17 V lower than at 0.5 um, so xmnout stays saturated. The injection ratio is 5.82 at ss_cold, its worst corner, in the CI run of commit 445629b, and a unit test reads every cell for the device list.
+   * - Power at ff, 125 C and 1.89 V with high passives reads 1.354 mW in the crossings of commit 3c7707f
+     - The output mirror's gate drive of attempts 12 to 14 draws about 130 uA more, and power scales with the supply.
+     - None. The specification states power at typical, where it reads 1.250 mW, so the crossing's figure is no row of it and is written down in the crossings and the README.

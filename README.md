@@ -52,7 +52,7 @@ The crossings of passives against transistors and the whole cell at fast and col
 
 ## The drawn core
 
-`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 124.0 um, and signoff gives its area as 15,490 um². Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, with the `vref` replica beside them. The dump switch stands farthest from the held switches, and the dump diodes stand a row away from the memory, so that the input, which moves while the value is held, couples to no held gate. The three J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
+`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 124.0 um, and signoff gives its area as 15,490 um² in the CI run of commit 445629b. Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, with the `vref` replica beside them. The dump switch stands farthest from the held switches, and the dump diodes stand a row away from the memory, so that the input, which moves while the value is held, couples to no held gate. The three J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
 
 ![pacsi_core](doc/core_layout.png)
 
