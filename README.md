@@ -84,4 +84,4 @@ The specification asks for no synthesisable logic, because the phase generator i
 
 ## Open work
 
-`signoff/pending`, which CI prints, holds one row of the project's own. The plan, which is not a file of this project, still gives J = 100 uA and the output mirror's earlier operating point. The noise row met with the cell's bias lowered to J = 30 uA and the output mirror's gate drive redesigned, and `runs/noise_attempts.md` records attempts 1 to 14 and the floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` and the model's records under `runs/model/` were made from the circuit of commit 3c7707f, in a working tree whose uncommitted changes were to documents only, which their files mark as 3c7707f-dirty. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
+`signoff/pending`, which CI prints, holds three rows of the project's own, the two stretch rows that are missed and one on the plan. The plan, which is not a file of this project, still gives J = 100 uA and the output mirror's earlier operating point. The noise row met with the cell's bias lowered to J = 30 uA and the output mirror's gate drive redesigned, and `runs/noise_attempts.md` records attempts 1 to 14 and the floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` and the model's records under `runs/model/` were made from the circuit of commit 3c7707f, in a working tree whose uncommitted changes were to documents only, which their files mark as 3c7707f-dirty. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
