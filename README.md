@@ -46,7 +46,7 @@ Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run 
 | Settling at 20 MS/s (stretch) | 200 nA | 672 nA | tt | extracted core | missed, stretch |
 | THD at typical (stretch) | -58 dBc | -56.1 dBc | tt | extracted core | missed, stretch |
 
-Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` holds no row of either configuration. That CI run took 1146 s on 8 cores. A second CI run, of commit e237064 on a clean clone, was green as well but took 1556 s, since the same benches ran 26 to 57 % longer on the host (the THD bench at tt 487 s against 385 s, injection at ss_cold 717 s against 457 s). The 20 minutes of the project's CI budget therefore hold with about a minute to spare at the first run's speed and not at the second's. Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
+Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` holds no row of either configuration. That CI run took 1146 s on 8 cores. A second CI run, of commit e237064 on a clean clone, was green as well but took 1556 s, since the same benches ran 26 to 57 % longer on the host (the THD bench at tt 487 s against 385 s, injection at ss_cold 717 s against 457 s). A third, of commit 39113f6, took 1281 s. The 20 minutes of the project's CI budget therefore hold at the first run's speed only, and cutting CI's work is open. Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
 
 The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing on the circuit of commit 3c7707f. Every binding row is met there except power at ff, 125 C and 1.89 V with high passives, 1.354 mW. The specification states power at typical only, so this is no row of it, and we made no project row of it. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 3c7707f.
 
