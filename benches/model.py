@@ -29,6 +29,12 @@ READING = ("0", "0", "{vdd}", "0", "{vdd}")
 PHASES = ("p1c", "p1", "p2", "p2b", "p2d")
 GATES = {"vgc": "xdut.xcore.gc", "vgf": "xdut.xcore.gf"}
 
+# The transistors' THD run in four parts side by side, each settling for the thd bench's periods from
+# the operating point and taking a quarter of its samples. At tt their samples match the whole
+# run's within 0.05 nA (runs/model_thd_parts.md), and the model bench ends in a third of the time.
+THD_PARTS = 4
+SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
 # Fine steps: the coarse gate holds from p1c's fall, then the input steps by a little
 FINE_P1C_FALL = 40e-9
 FINE_END = 150e-9
@@ -78,14 +84,25 @@ def head(title, header, netlist, cells):
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', cells])
 
 
-def thd_deck(header, netlist, cells):
+def number(text):
+    """A SPICE number such as 7.35u or 1.09375e6."""
+    found = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text)
+    if not found:
+        raise MeasurementError(f"{text!r} is not a number that the model bench reads")
+    return float(found[1]) * SCALE[(found[2] or "").lower()]
+
+
+def thd_deck(header, netlist, cells, part=0, parts=1):
     """benches/thd.sp on signoff's netlist: its cells and fixture includes become the netlist and the
-    inlined fixture, and the corner's supply is left to the header."""
+    inlined fixture, and the corner's supply is left to the header. Of parts, the deck is the one
+    that holds the samples from part * SAMPLES / parts on, with its sine advanced to them."""
     text = THD_DECK.read_text()
     lines = text.split("\n")
     title = lines[0].lstrip("* ").strip()
     body = []
     includes = 0
+    changed = []
+    skipped = fit.SAMPLES - fit.SAMPLES // parts
     for line in lines[1:]:
         found = re.match(r'(?i)^\s*\.include\s+"?([^"\s]+)"?', line)
         if found:
@@ -95,12 +112,31 @@ def thd_deck(header, netlist, cells):
             continue
         if re.match(r"(?i)^\s*\.param\s+vdd\s*=", line):
             continue
+        if parts > 1:
+            line, kind = thd_part(line, part * fit.SAMPLES // parts, skipped, part)
+            changed += [kind] * bool(kind)
         body.append(line)
         if line.strip().lower() == ".control":
             body.append("set num_threads=1")
     if includes != 2 or ".control" not in text:
         raise MeasurementError(f"{THD_DECK} no longer has its two includes and a control block")
+    if parts > 1 and sorted(changed) != ["record", "run", "sine"]:
+        raise MeasurementError(f"{THD_DECK} no longer has the sine, tran and wrdata lines that its parts change")
     return head(title, header, netlist, cells) + "\n" + "\n".join(body) + "\n"
+
+
+def thd_part(line, first, skipped, part):
+    """One line of the THD deck for the part whose first sample is first, and what was changed in it:
+    the sine advanced by first periods, the run shortened by skipped periods, or the record's name."""
+    sine = re.match(r"(?i)^(isense\s+\S+\s+\S+\s+sin\(\s*\S+\s+\S+\s+)(\S+)\s*\)\s*$", line)
+    if sine:
+        phase = 360 * ((number(sine[2]) * first * fit.PERIOD) % 1)
+        return f"{sine[1]}{sine[2]} 0 0 {phase:.9g})", "sine"
+    run = re.match(r"(?i)^(\s*tran\s+\S+\s+)(\S+)(\s.*)$", line)
+    if run:
+        return f"{run[1]}{number(run[2]) - skipped * fit.PERIOD:.9g}{run[3]}", "run"
+    record = re.sub(r"^(\s*wrdata\s+)thd\.dat\b", rf"\1thd_{part}.dat", line)
+    return record, "record" if record != line else ""
 
 
 def fixture():
@@ -223,7 +259,8 @@ def measure(fit_only=False):
     # Transistors' THD and the staircase run beside the short block runs
     jobs = {"staircase": start(staircase_deck(header, netlist, cells), folder, "staircase")}
     if not fit_only:
-        jobs["thd"] = start(thd_deck(header, netlist, cells), folder, "thd")
+        for part in range(THD_PARTS):
+            jobs[f"thd_{part}"] = start(thd_deck(header, netlist, cells, part, THD_PARTS), folder, f"thd_{part}")
     try:
         log = finish(start(static_deck(header, netlist, phased, "sampling"), folder, "sampling"), folder, "sampling")
         sampling = fit.operating_points(log, list(GATES.values()))
@@ -250,7 +287,7 @@ def measure(fit_only=False):
     binary = verilator.build(folder / "verilator")
     held = verilator.run(binary, folder / "parameters.txt", folder / "model_thd.txt", fit.THD_STIMULUS)
     model_thd = fit.model_thd(held)
-    transistor_thd = fit.transistor_thd(folder / "thd.dat", vdd)
+    transistor_thd = fit.transistor_thd([folder / f"thd_{part}.dat" for part in range(THD_PARTS)], vdd)
     figures = [
         ("thd_delta_db", abs(model_thd - transistor_thd)),
         ("thd_model_dbc", model_thd),

@@ -378,11 +378,18 @@ def model_thd(held, settle=SETTLE_PERIODS, length=SAMPLES, cycles=CYCLES):
     return thd_dbc(held[settle : settle + length], cycles, length)
 
 
-def transistor_thd(path, vdd):
-    """thd.thd_dbc of the transistors' record, as figures.post_thd measures it."""
-    wave = read(path)
-    instants, _, held = pairs(wave, vdd)
-    held = held[after_periods(wave, vdd, instants, SETTLE_PERIODS)]
-    if len(held) < SAMPLES:
-        raise MeasurementError(f"{path} holds {len(held)} held samples after {SETTLE_PERIODS} periods, not {SAMPLES}")
-    return thd_dbc(held[:SAMPLES], CYCLES, SAMPLES)
+def transistor_thd(paths, vdd):
+    """thd.thd_dbc of the transistors' records, as figures.post_thd measures it. Each record holds
+    its share of the samples, in order, after the settling periods."""
+    share = SAMPLES // len(paths)
+    if share * len(paths) != SAMPLES:
+        raise MeasurementError(f"{len(paths)} records can't share {SAMPLES} samples evenly")
+    held = []
+    for path in paths:
+        wave = read(path)
+        instants, _, values = pairs(wave, vdd)
+        values = values[after_periods(wave, vdd, instants, SETTLE_PERIODS)]
+        if len(values) < share:
+            raise MeasurementError(f"{path} holds {len(values)} held samples after {SETTLE_PERIODS} periods, not {share}")
+        held.append(values[:share])
+    return thd_dbc(np.concatenate(held), CYCLES, SAMPLES)

@@ -32,6 +32,33 @@ def test_thd_deck_refuses_a_changed_bench(tmp_path, monkeypatch):
         bench.thd_deck(Path("/h.spice"), Path("/n.spice"), "")
 
 
+@pytest.mark.parametrize("part, phase, record", [(0, "0", "thd_0.dat"), (1, "270", "thd_1.dat"), (2, "180", "thd_2.dat"), (3, "90", "thd_3.dat")])
+def test_each_part_advances_the_sine_and_shortens_the_run(part, phase, record):
+    deck = bench.thd_deck(Path("/h.spice"), Path("/n.spice"), "", part, 4)
+    whole = bench.thd_deck(Path("/h.spice"), Path("/n.spice"), "")
+    assert f"isense 0 sense sin(100u 25u 1.09375e6 0 0 {phase})" in deck
+    assert "tran 0.1n 2.55e-06 0 0.2n" in deck and "tran 0.1n 7.35u 0 0.2n" in whole
+    assert f"wrdata {record} v(clk)" in deck and "thd.dat" not in deck
+    assert deck.replace(f" 0 0 {phase})", ")").replace("2.55e-06", "7.35u").replace(record, "thd.dat") == whole
+
+
+def test_parts_refuse_a_sine_that_they_can_not_advance(tmp_path, monkeypatch):
+    changed = tmp_path / "thd.sp"
+    changed.write_text((ROOT / "benches" / "thd.sp").read_text().replace("sin(100u 25u 1.09375e6)", "sin(100u 25u 1.09375e6 0 0 30)"))
+    monkeypatch.setattr(bench, "THD_DECK", changed)
+    monkeypatch.setattr(bench, "BENCHES", ROOT / "benches")
+    with pytest.raises(MeasurementError, match="sine, tran and wrdata"):
+        bench.thd_deck(Path("/h.spice"), Path("/n.spice"), "", 1, 4)
+
+
+def test_spice_numbers():
+    assert bench.number("7.35u") == pytest.approx(7.35e-6)
+    assert bench.number("1.09375e6") == 1.09375e6
+    assert bench.number("2Meg") == 2e6
+    with pytest.raises(MeasurementError, match="not a number"):
+        bench.number("7.35us")
+
+
 def test_phased_top_drops_the_generator_and_takes_its_phases():
     phased = bench.phased_top((ROOT / "cells" / "pacsi.spice").read_text())
     assert phased.split("\n")[0] == ".subckt pacsi_phased vdd vss iref in out p1c p1 p2 p2b p2d"

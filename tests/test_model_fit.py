@@ -210,6 +210,24 @@ def test_model_thd_takes_the_samples_after_settling():
         fit.model_thd(held[:-1])
 
 
+def test_transistor_thd_joins_the_parts_in_order(tmp_path):
+    def held(first, count):
+        k = np.arange(first, first + count)
+        return 100e-6 + 25e-6 * np.sin(2 * np.pi * 7 * k / 64) + 25e-9 * np.sin(2 * np.pi * 14 * k / 64)
+
+    settle = [0.0] * fit.SETTLE_PERIODS
+    paths = []
+    for part in range(4):
+        paths.append(tmp_path / f"thd_{part}.dat")
+        record(paths[-1], [0.0] * (fit.SETTLE_PERIODS + 16), [*settle, *held(16 * part, 16)])
+    assert fit.transistor_thd(paths, VDD) == pytest.approx(-60, abs=0.01)
+    with pytest.raises(MeasurementError, match="3 records"):
+        fit.transistor_thd(paths[:3], VDD)
+    record(paths[2], [0.0] * (fit.SETTLE_PERIODS + 15), [*settle, *held(32, 15)])
+    with pytest.raises(MeasurementError, match="thd_2.dat holds 15"):
+        fit.transistor_thd(paths, VDD)
+
+
 def test_figures_of_known_parameters():
     values = dict.fromkeys(fit.MODEL_NAMES, 0.0) | {"static_0_ua": -0.13, "static_1_ua": -0.1, "injection_0_ua": -0.6, "injection_1_ua": 0.2}
     values |= {"fine_taus": np.array([[150, 3.5], [200, 3.0], [250, 2.8]]), "fine_exponent": 0.44, "read_tau_ns": 4.6}
