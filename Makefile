@@ -60,7 +60,13 @@ signoff: $(PYTHON) gds
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: unit signoff
+# The unit tests run beside the sign-off runs, and their report follows them
+test: $(PYTHON)
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	wait $$unit || status=1; \
+	echo "== unit tests"; cat build/unit.log; exit $$status
 
 # The drawn core, then its extracted netlist for the benches
 gds:

@@ -178,7 +178,7 @@ The first cut met every binding row at the four corners except noise. Before the
    * - 24
      - ``make sim`` failed on a fresh clone and plotted an older run in a used one.
      - minor
-     - ``make sim`` names its run folder and plots from it, and CI runs it before ``make test``.
+     - ``make sim`` names its run folder and plots from it, and CI runs it on every clean clone beside ``make test``.
      - ``.ci/run``
 
 The quieter read path and the model

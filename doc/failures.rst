@@ -69,7 +69,7 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - Figures are taken only from a run of the committed cells, and the README names the CI run behind each one.
    * - ``make sim`` failed on a fresh clone, and in a used clone plotted an older run
      - ``signoff sim`` wrote its run to a folder of its own, while the plot read the folder of a whole ``signoff run``.
-     - ``make sim`` names its run folder and plots from it, and CI runs ``make sim`` on every clean clone before ``make test``.
+     - ``make sim`` names its run folder and plots from it, and CI runs ``make sim`` on every clean clone beside ``make test``.
    * - The hold amplifier's PMOS load left saturation at ss_cold and 150 uA, so ``hold`` sat 13 to 18 mV under ``vref`` and the hold loop's gain fell to 15.6 dB
      - The load pair was 2/1, so its overdrive took most of the 0.175 V left above ``vcin``.
      - The load pair is 8/1, which brings the hold loop's gain to 26.7 dB and ``hold`` within 9 mV of ``vref`` at ss_cold, in hand runs of the stability and op benches at commit 7e43ca4.

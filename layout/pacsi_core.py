@@ -449,6 +449,11 @@ for ty, tx1, tx2 in tracks[SHIELD]:
             joined += 1
 assert joined, "no vss track reaches the sheet"
 
+# Written without timestamps and renamed into place, since make sim and make test may draw the core at once in CI
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+partial = f"{os.path.dirname(OUT)}/.{os.getpid()}.{os.path.basename(OUT)}"
+layout.write(partial, options)
+os.replace(partial, OUT)
 print(f"{OUT}: {len(DEVICES)} devices, {len(CAPACITORS) + len(BANK)} MIMs, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")

@@ -62,10 +62,10 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with venv,
 
 ```
 make sim     # the whole cell at typical with a full-range sine, held samples printed and plotted
-make test    # unit tests, then signoff run on every configuration, then the pending list
+make test    # unit tests beside signoff run on every configuration, then the pending list
 ```
 
-`make corners` runs every bench at every corner, and `make mismatch` runs the offset bench over 30 seeded samples. `make layout` draws and extracts the core. `make model` fits the real-number model (`model/pacsi.sv`) from block runs at typical and compares its THD with the transistors' in Verilator, and `make records` writes the model's long records under `runs/model/`, labelled as the model's. `make budget` writes the error budget at typical to `doc/budget.rst`, and `make datasheet` writes `doc/datasheet.rst` from whole sign-off runs, the budget and the model's records, and runs whatever of them is missing. The model needs Verilator and a C++ compiler. CI runs `.ci/run`, which installs what is missing of these and the Python packages into `.venv`, and calls `make sim` and then `make test`.
+`make corners` runs every bench at every corner, and `make mismatch` runs the offset bench over 30 seeded samples. `make layout` draws and extracts the core. `make model` fits the real-number model (`model/pacsi.sv`) from block runs at typical and compares its THD with the transistors' in Verilator, and `make records` writes the model's long records under `runs/model/`, labelled as the model's. `make budget` writes the error budget at typical to `doc/budget.rst`, and `make datasheet` writes `doc/datasheet.rst` from whole sign-off runs, the budget and the model's records, and runs whatever of them is missing. The model needs Verilator and a C++ compiler. CI runs `.ci/run`, which installs what is missing of these and the Python packages into `.venv`, and runs `make sim` and `make test` side by side.
 
 The specification asks for no synthesisable logic, because the phase generator is transistor-level. The project therefore has no OpenROAD flow and no logic fault.
 

@@ -9,4 +9,4 @@ The held samples do not depend on where the run began once the eight periods hav
 | whole run of the thd bench | -56.0818 dBc | | |
 | four parts of the model bench | -56.0819 dBc | 0.042 nA | 0.007 nA |
 
-Two halves, made by hand in the same way from the model bench's deck of commit da685ec, gave -56.0816 dBc and differed by 0.044 nA at most. The model bench took 122 s at tt in that run, 327 s before, on an idle host.
+Two halves, made by hand in the same way from the model bench's deck of commit da685ec, gave -56.0816 dBc and differed by 0.044 nA at most. The model bench took 122 s at tt in that run, alone on the host. The whole run took 327 s beside six other benches on the 8 cores.
