@@ -19,7 +19,7 @@ The cell uses only the specification's devices. Every transistor is an nfet_01v8
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit 445629b on a clean clone, whose circuit is that of commit 3c7707f, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt.
+Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit 32461ee on a clean clone, whose circuit is that of commit 3c7707f, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
@@ -46,13 +46,13 @@ Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run 
 | Settling at 20 MS/s (stretch) | 200 nA | 672 nA | tt | extracted core | missed, stretch |
 | THD at typical (stretch) | -58 dBc | -56.1 dBc | tt | extracted core | missed, stretch |
 
-Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` holds no row of either configuration. That CI run took 1146 s on 8 cores. A second CI run, of commit e237064 on a clean clone, was green as well but took 1556 s, since the same benches ran 26 to 57 % longer on the host (the THD bench at tt 487 s against 385 s, injection at ss_cold 717 s against 457 s). A third, of commit 39113f6, took 1281 s. The 20 minutes of the project's CI budget therefore hold at the first run's speed only, and cutting CI's work is open. Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
+Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` holds no row of either configuration. That CI run took 759 s on 8 cores. Its spec check took 604 s and its faults 134 s, and `make sim` and the unit tests ran beside them. The CI run of commit 445629b gave the same figures on the same circuit in 1146 s, and two later runs of it took 1556 and 1281 s, with the same benches up to 57 % slower on the host. In those runs the model bench ran the transistors' THD deck whole, and it was the last run to end. It now runs that deck in four parts side by side, whose held samples match the whole run's within 0.05 nA (`runs/model_thd_parts.md`). Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
 
 The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing on the circuit of commit 3c7707f. Every binding row is met there except power at ff, 125 C and 1.89 V with high passives, 1.354 mW. The specification states power at typical only, so this is no row of it, and we made no project row of it. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 3c7707f.
 
 ## The drawn core
 
-`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 124.0 um, and signoff gives its area as 15,490 um² in the CI run of commit 445629b. Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, with the `vref` replica beside them. The dump switch stands farthest from the held switches, and the dump diodes stand a row away from the memory, so that the input, which moves while the value is held, couples to no held gate. The three J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
+`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 124.0 um, and signoff gives its area as 15,490 um² in the CI run of commit 32461ee. Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, with the `vref` replica beside them. The dump switch stands farthest from the held switches, and the dump diodes stand a row away from the memory, so that the input, which moves while the value is held, couples to no held gate. The three J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
 
 ![pacsi_core](doc/core_layout.png)
 
