@@ -163,6 +163,6 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - Power at ff, 125 C and 1.89 V with high passives reads 1.354 mW in the crossings of commit 3c7707f
      - The output mirror's gate drive of attempts 12 to 14 draws about 130 uA more, and power scales with the supply.
      - None. The specification states power at typical, where it reads 1.250 mW, so the crossing's figure is no row of it and is written down in the crossings and the README.
-   * - CI took 1146 to 1556 s on a clean clone of the circuit of commit 3c7707f, over the 20 minutes of the budget on a slower host
-     - The model bench ran the transistors' THD deck whole, about 320 s at tt, and signoff starts it after the offset samples, once a THD run has ended, so it ended last. ``make sim`` and the unit tests ran before and after the sign-off runs.
+   * - CI took 1146 to 1556 s on a clean clone of the circuit of commit 3c7707f, over the 20 minutes of the budget in two of three runs
+     - The model bench ran the transistors' THD deck whole, about 320 s at tt, and signoff starts it after the offset samples, once a THD run has ended, so it ended last. ``make sim`` and the unit tests ran one after the other before the sign-off runs.
      - The model bench runs the deck in four parts side by side, each with its sine advanced to its first sample, which gives the whole run's held samples within 0.05 nA. ``make sim`` runs beside ``make test``, and the unit tests beside the sign-off runs. CI took 759 s at commit 32461ee.
