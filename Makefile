@@ -63,7 +63,7 @@ signoff: $(PYTHON) gds
 # The unit tests run beside the sign-off runs, and their report follows them
 test: $(PYTHON)
 	mkdir -p build
-	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory unit > build/unit.log 2>&1 & unit=$$!; \
 	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	wait $$unit || status=1; \
 	echo "== unit tests"; cat build/unit.log; exit $$status

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from figures import MeasurementError
-from figures.held import after_periods, pairs
+from figures.held import after_periods, pairs, settled_pairs
 from figures.injection import staircase_levels
 from figures.post_injection import STARTUP_PERIODS
 from figures.post_thd import CYCLES, SAMPLES, SETTLE_PERIODS
@@ -378,18 +378,20 @@ def model_thd(held, settle=SETTLE_PERIODS, length=SAMPLES, cycles=CYCLES):
     return thd_dbc(held[settle : settle + length], cycles, length)
 
 
-def transistor_thd(paths, vdd):
-    """thd.thd_dbc of the transistors' records, as figures.post_thd measures it. Each record holds
-    its share of the samples, in order, after the settling periods."""
+def transistor_held(paths, vdd):
+    """The transistors' held samples after the settling periods, each record giving its share in order."""
     share = SAMPLES // len(paths)
     if share * len(paths) != SAMPLES:
         raise MeasurementError(f"{len(paths)} records can't share {SAMPLES} samples evenly")
     held = []
     for path in paths:
-        wave = read(path)
-        instants, _, values = pairs(wave, vdd)
-        values = values[after_periods(wave, vdd, instants, SETTLE_PERIODS)]
+        _, _, values = settled_pairs(read(path), vdd, SETTLE_PERIODS)
         if len(values) < share:
             raise MeasurementError(f"{path} holds {len(values)} held samples after {SETTLE_PERIODS} periods, not {share}")
         held.append(values[:share])
-    return thd_dbc(np.concatenate(held), CYCLES, SAMPLES)
+    return np.concatenate(held)
+
+
+def transistor_thd(paths, vdd):
+    """thd.thd_dbc of the transistors' records, as figures.post_thd measures it."""
+    return thd_dbc(transistor_held(paths, vdd), CYCLES, SAMPLES)

@@ -8,19 +8,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from figures.held import after_periods, pairs  # noqa: E402
-from figures.post_thd import CYCLES, SAMPLES, SETTLE_PERIODS  # noqa: E402
+from figures import MeasurementError  # noqa: E402
+from figures.post_thd import CYCLES, SAMPLES  # noqa: E402
 from figures.thd import thd_dbc  # noqa: E402
-from figures.waves import read  # noqa: E402
-
-
-def held(path, vdd, count):
-    wave = read(path)
-    instants, _, values = pairs(wave, vdd)
-    values = values[after_periods(wave, vdd, instants, SETTLE_PERIODS)]
-    if len(values) < count:
-        sys.exit(f"{path} holds {len(values)} held samples after {SETTLE_PERIODS} periods, not {count}")
-    return values[:count]
+from model.fit import transistor_held  # noqa: E402
 
 
 def main():
@@ -30,8 +21,10 @@ def main():
     parts = sorted(folder.glob("thd_*.dat"))
     if not parts:
         sys.exit(f"{folder} holds no thd_*.dat")
-    whole = held(whole_record, vdd, SAMPLES)
-    joined = np.concatenate([held(path, vdd, SAMPLES // len(parts)) for path in parts])
+    try:
+        whole, joined = transistor_held([whole_record], vdd), transistor_held(parts, vdd)
+    except MeasurementError as error:
+        sys.exit(str(error))
     difference = (joined - whole) * 1e9
     print(f"whole run: THD {thd_dbc(whole, CYCLES, SAMPLES):.4f} dBc")
     print(f"{len(parts)} parts: THD {thd_dbc(joined, CYCLES, SAMPLES):.4f} dBc")
