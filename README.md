@@ -46,7 +46,7 @@ Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run 
 | Settling at 20 MS/s (stretch) | 200 nA | 672 nA | tt | extracted core | missed, stretch |
 | THD at typical (stretch) | -58 dBc | -56.1 dBc | tt | extracted core | missed, stretch |
 
-Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` holds no row of either configuration. That CI run took 759 s on 8 cores. Its spec check took 604 s and its faults 134 s, and `make sim` and the unit tests ran beside them. The CI run of commit 445629b gave the same figures on the same circuit in 1146 s, and two later runs of it took 1556 and 1281 s, with the same benches up to 57 % slower on the host. In those runs the model bench ran the transistors' THD deck whole, and it was the last run to end. It now runs that deck in four parts side by side, whose held samples match the whole run's within 0.05 nA (`runs/model_thd_parts.md`). Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
+Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` holds no row of either configuration. That CI run took 759 s on 8 cores. Its spec check took 604 s and its faults 134 s, and `make sim` and the unit tests ran beside them. A CI run of commit 11f29c9, which changed only how the model bench's code is shared, gave the same figures in 963 s, its spec check taking 801 s on a slower host. The CI run of commit 445629b gave the same figures on the same circuit in 1146 s, and two later runs of it took 1556 and 1281 s, with the same benches up to 57 % slower on the host. In those runs the model bench ran the transistors' THD deck whole, and it was the last run to end. It now runs that deck in four parts side by side, whose held samples match the whole run's within 0.05 nA (`runs/model_thd_parts.md`). Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
 
 The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing on the circuit of commit 3c7707f. Every binding row is met there except power at ff, 125 C and 1.89 V with high passives, 1.354 mW. The specification states power at typical only, so this is no row of it, and we made no project row of it. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 3c7707f.
 
