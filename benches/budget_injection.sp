@@ -42,6 +42,7 @@ rkeep_injection keep_injection 0 1e12 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) v(xdut.xcore.sum) i(vin) i(vdiode)
 tran 0.1n 4.16u 0 0.2n
 wrdata budget_injection.dat v(clk) v(xdut.p1) v(xdut.p1c) v(xdut.xcore.gc) v(xdut.xcore.gf) i(vin) i(vdiode)

@@ -16,6 +16,7 @@ xdut vdd 0 iref in out clk pacsi
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clk) v(xdut.p1) i(vin) i(vdiode)
 
 alterparam step=0

@@ -14,6 +14,7 @@ xdut vdd 0 iref in out clk pacsi
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clk) v(xdut.p1) i(vin) i(vdiode) i(vsupply) v(vdd)
 tran 0.1n 5.2u 0 0.2n uic
 let supply_power = -i(vsupply)*v(vdd)

@@ -49,6 +49,7 @@ xdut2 vdd 0 iref2 in2 out2 clk pacsi_onestep
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clk) v(xdut.p1) i(vin) i(vdiode) i(vin2) i(vdiode2)
 tran 0.1n 2.76u 0 0.2n
 wrdata injection.dat v(clk) v(xdut.p1) i(vin) i(vdiode) i(vin2) i(vdiode2)

@@ -166,6 +166,7 @@ def staircase_deck(header, netlist, cells):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=15",
         "save v(clk) v(xdut.p1) v(xdut.p2) i(vin) i(vdiode)",
         f"tran 0.1n {end:.6g} 0 0.2n",
         "wrdata staircase.dat v(clk) v(xdut.p1) v(xdut.p2) i(vin) i(vdiode)",
@@ -216,6 +217,7 @@ def fine_deck(header, netlist, cells):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=15",
         f"save v({GATES['vgf']}) i(vin)",
     ]
     for level in fit.FINE_LEVELS_UA:

@@ -41,6 +41,7 @@ print gf_transimpedance
 noise v(xdut.xcore.gf) isense dec 20 100k 100G 1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 setplot noise1
 wrdata noise_sample.dat onoise_spectrum
 

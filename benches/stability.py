@@ -127,7 +127,7 @@ def deck(state, header, cells, probes):
     if read_state:
         lines.append(".param " + " ".join(f"level_{name}=0" for name in MEMORY_GATES))
         lines += [f"{name} {node} 0 dc {{level_{name}}}" for name, node in MEMORY_GATES.items()]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     for current in INPUTS_UA:
         lines.append(f"alterparam iin={current}u")
         if read_state:

@@ -12,6 +12,7 @@ xdut vdd 0 iref in out clk pacsi
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clk) v(xdut.p1) i(vin) i(vdiode)
 tran 0.1n 7.35u 0 0.2n
 wrdata thd.dat v(clk) v(xdut.p1) i(vin) i(vdiode)
