@@ -1,11 +1,14 @@
 """settling.error_na from settling.dat: each step's first held value against its stretched-period reference."""
 
 from figures import post
-from figures.held import periods, settled_pairs
+from figures.held import after_periods, pairs, periods, sample_times
 from figures.settling import find_steps, settling_error
 from figures.waves import read
 
 STARTUP_PERIODS = 4
+
+# The ideal source's own current, free of the switches' spikes that i(vin) carries
+SOURCE = "@isense[current]"
 
 
 def measure():
@@ -13,8 +16,13 @@ def measure():
     vdd = post.vdd()
 
     # The bench holds its first level for 8 periods; start-up samples before that are no step
-    instants, inputs, held = settled_pairs(wave, vdd, STARTUP_PERIODS)
-    up, up_reference, down, down_reference = find_steps(instants, inputs, periods(wave, vdd, instants))
+    instants, inputs, held = pairs(wave, vdd)
+    _, reads, _ = sample_times(wave, vdd)
+    settled = after_periods(wave, vdd, instants, STARTUP_PERIODS)
+    instants, inputs, held, reads = instants[settled], inputs[settled], held[settled], reads[settled]
+
+    trace = (wave["time"], wave[SOURCE])
+    up, up_reference, down, down_reference = find_steps(instants, inputs, periods(wave, vdd, instants), reads, trace)
     return [
         ("error_na", settling_error([held[up], held[down]], [held[up_reference], held[down_reference]])),
         ("up_error_na", (held[up] - held[up_reference]) * 1e9),
