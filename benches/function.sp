@@ -18,7 +18,8 @@ set numdgt=15
 save v(clk) v(xdut.p1) i(vin) i(vdiode) i(vsupply) v(vdd)
 tran 0.1n 5.2u 0 0.2n uic
 let supply_power = -i(vsupply)*v(vdd)
-meas tran power_w avg supply_power from=2u to=5u
+* One whole cycle of the sine, which starts after start-up
+meas tran power_w avg supply_power from=1.6u to=4.8u
 let power_mw = power_w*1e3
 print power_mw
 wrdata function.dat v(clk) v(xdut.p1) i(vin) i(vdiode)
