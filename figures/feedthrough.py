@@ -6,8 +6,12 @@ from figures import MeasurementError
 from figures.held import pairs, sample_times
 from figures.waves import at
 
-# A full-span step is 50 uA. A record whose input departs from the flat one by less holds no step.
+# A record whose input departs from the flat one by less holds no step
 SMALLEST_STEP = 10e-6
+
+# A full-span step crosses the span, 50 to 150 uA. i(vin) steps about 1 uA less than the source,
+# since the sense mirror's 100 kOhm takes more at the higher level.
+FULL_STEP = 90e-6
 INSTANT_SLIP = 1e-9
 
 
