@@ -46,7 +46,7 @@ def without(density, part):
         raise MeasurementError("a noise density and its part have different lengths")
     if not (np.all(np.isfinite(density)) and np.all(np.isfinite(part))) or np.any(density < 0) or np.any(part < 0):
         raise MeasurementError("a noise density or its part is negative or not finite")
-    # ngspice writes nine digits, so a part that nearly fills the density may exceed it by a rounding
+    # Both are rounded where ngspice prints them, so a part that nearly fills the density may exceed it by a rounding
     if np.any(part > density * (1 + 1e-6)):
         raise MeasurementError("a noise part exceeds the density that holds it")
     return np.sqrt(np.maximum(density**2 - part**2, 0.0))
