@@ -20,6 +20,19 @@ def harmonic_bins(length, cycles):
     return bins[0], bins[1:]
 
 
+def record_cycles(tone, periods, length):
+    """Whole cycles of a tone in length samples, one a clk period; the record must be coherent."""
+    periods = np.asarray(periods, float)
+    if not tone > 0 or periods.size == 0 or not np.all(periods > 0) or not np.all(np.isfinite(periods)):
+        raise MeasurementError(f"a tone of {tone} Hz sampled every {periods[:1]} s gives no cycle count")
+    if np.ptp(periods) > 1e-3 * np.median(periods):
+        raise MeasurementError(f"the clk periods of the THD record differ by {np.ptp(periods):.3g} s, so its samples are not evenly spaced")
+    cycles = tone * length * np.median(periods)
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-3:
+        raise MeasurementError(f"a tone of {tone:.6g} Hz makes {cycles:.4f} cycles in {length} samples, not a whole number")
+    return int(round(cycles))
+
+
 def thd_dbc(samples, cycles=7, length=64):
     """THD in dBc: the power of harmonics 2 to 9 over that of the fundamental."""
     samples = np.asarray(samples, float)
