@@ -62,6 +62,11 @@ cwire_p2d p2d 0 10f
 .meas tran p1c_width_ns param='(t_p1c_fall-t_p1c_rise)*1e9'
 .meas tran read_margin_ns param='((t_p2_fall-t_clk_rise)-(t_p1_fall-t_clk_fall))*1e9'
 
+* Sampling instant and the ends of the read window from the clk edges of the same period
+.meas tran p1_fall_after_clk_fall_ns param='(t_p1_fall-t_clk_fall)*1e9'
+.meas tran p2_rise_after_clk_fall_ns param='(t_p2_rise-t_clk_fall)*1e9'
+.meas tran p2_fall_after_clk_rise_ns param='(t_p2_fall-t_clk_rise)*1e9'
+
 * Whole periods after start-up
 .meas tran i_vdd avg i(vsupply) from={1/fclk} to={3/fclk}
 .meas tran idd_ua param='-i_vdd*1e6'
