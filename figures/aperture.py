@@ -1,0 +1,124 @@
+"""Aperture delay: how far the held value lags the input at the sampling instant."""
+
+import numpy as np
+
+from figures import MeasurementError
+from figures.held import INPUT_LEAD
+from figures.waves import at, crossings
+
+FIT_WINDOW = 10e-9
+FIT_POINTS = 41
+STRAIGHTNESS = 0.02
+READ_BAND = 200e-9
+
+
+def ramp_at_instants(wave, vdd, instants, iin="i(vin)", p1c="v(xdut.p1c)"):
+    """(input, slope) of i(vin) at each sampling instant, in A and A/s.
+
+    When p1c falls the coarse memory stops following and the cell's input impedance steps, which
+    kicks i(vin) by about 2 uA and leaves a tail of several ns up to the sampling instant. A line
+    is therefore fitted to the 10 ns of ramp that end INPUT_LEAD before p1c starts to fall (90% of
+    vdd), and carried to the instant.
+    """
+    t, current = wave["time"], wave[iin]
+    starts = crossings(t, wave[p1c], 0.9 * vdd, rising=False)
+    values, slopes = [], []
+    previous = t[0]
+    for instant in np.asarray(instants, float):
+        edge = starts[(starts > previous) & (starts < instant)]
+        if not len(edge):
+            raise MeasurementError(f"{wave.source}: p1c does not fall between the samples at {previous:.4g} and {instant:.4g} s")
+        end = edge[-1] - INPUT_LEAD
+        if end - FIT_WINDOW < t[0]:
+            raise MeasurementError(f"{wave.source} starts less than {FIT_WINDOW * 1e9:g} ns before the sample at {instant:.4g} s")
+        grid = np.linspace(end - FIT_WINDOW, end, FIT_POINTS)
+        ramp = at(t, current, grid)
+        slope, value = np.polyfit(grid - instant, ramp, 1)
+        bend = np.max(np.abs(np.polyval((slope, value), grid - instant) - ramp))
+        if bend > STRAIGHTNESS * abs(slope) * FIT_WINDOW:
+            raise MeasurementError(f"{wave.source}: {iin} is no straight ramp before the sample at {instant:.4g} s (off by {bend * 1e9:.3g} nA)")
+        values.append(value)
+        slopes.append(slope)
+        previous = instant
+    return np.array(values), np.array(slopes)
+
+
+def sides(levels, errors, slopes):
+    """The rising and the falling samples, each (levels, errors, slopes) in order of level.
+
+    Every sample must lie on a ramp, at least half as steep as the median one.
+    """
+    levels, errors, slopes = (np.asarray(values, float) for values in (levels, errors, slopes))
+    if not levels.shape == errors.shape == slopes.shape or levels.ndim != 1:
+        raise MeasurementError("the aperture record needs a level, an error and a slope for every sample")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(errors)) and np.all(np.isfinite(slopes))):
+        raise MeasurementError("an aperture sample is not finite")
+    if not len(slopes):
+        raise MeasurementError("the aperture record holds no sample")
+    flat = np.abs(slopes) < 0.5 * np.median(np.abs(slopes))
+    if np.any(flat) or not np.median(np.abs(slopes)) > 0:
+        raise MeasurementError(f"{np.count_nonzero(flat)} of {len(slopes)} aperture samples lie on no ramp")
+    found = []
+    for name, mask in (("rising", slopes > 0), ("falling", slopes < 0)):
+        order = np.argsort(levels[mask])
+        side = tuple(values[mask][order] for values in (levels, errors, slopes))
+        if len(order) < 2 or np.any(np.diff(side[0]) <= 0):
+            raise MeasurementError(f"the aperture record holds {len(order)} {name} samples, not two or more at distinct levels")
+        found.append(side)
+    return tuple(found)
+
+
+def lag(level, rising, falling):
+    """Lag in s at one input level, from the rising and falling samples interpolated there.
+
+    On either side held - input = e_static - slope * lag, so e_static cancels in the difference.
+    """
+    ends = []
+    for name, (levels, errors, slopes) in (("rising", rising), ("falling", falling)):
+        if not levels[0] <= level <= levels[-1]:
+            raise MeasurementError(f"{level * 1e6:.4g} uA lies outside the {name} samples, {levels[0] * 1e6:.4g} to {levels[-1] * 1e6:.4g} uA")
+        ends.append((np.interp(level, levels, errors), np.interp(level, levels, slopes)))
+    (error_rise, slope_rise), (error_fall, slope_fall) = ends
+    return -(error_rise - error_fall) / (slope_rise - slope_fall)
+
+
+def shared_levels(rising, falling):
+    """Levels of every sample where both sides have samples on either side of it."""
+    low, high = max(rising[0][0], falling[0][0]), min(rising[0][-1], falling[0][-1])
+    levels = np.unique(np.concatenate([rising[0], falling[0]]))
+    levels = levels[(levels >= low) & (levels <= high)]
+    if not len(levels):
+        raise MeasurementError(f"the rising and falling samples share no level ({rising[0][0] * 1e6:.4g} to {rising[0][-1] * 1e6:.4g} uA against {falling[0][0] * 1e6:.4g} to {falling[0][-1] * 1e6:.4g} uA)")
+    return levels
+
+
+def aperture_delay(lags):
+    """The lag of greatest magnitude, with its sign."""
+    lags = np.asarray(lags, float)
+    if not lags.size or not np.all(np.isfinite(lags)):
+        raise MeasurementError("the aperture delay needs one or more finite lags")
+    return float(lags[np.argmax(np.abs(lags))])
+
+
+def read_settling(wave, vdd, instants, reads, p2="v(xdut.p2)", iout="i(vdiode)", band=READ_BAND):
+    """Worst time in s from the rise of p2 until i(vdiode) stays within band of its value at the read instant."""
+    t, current = wave["time"], wave[iout]
+    rises = crossings(t, wave[p2], vdd / 2, rising=True)
+    worst = None
+    for instant, read in zip(instants, reads):
+        rise = rises[(rises > instant) & (rises < read)]
+        if len(rise) != 1:
+            raise MeasurementError(f"{wave.source}: p2 rises {len(rise)} times between the sample at {instant:.4g} s and its read")
+        inside = (t > rise[0]) & (t < read)
+        times = np.concatenate([rise, t[inside], [read]])
+        held = at(t, current, np.array([read]))[0]
+        deviation = np.abs(at(t, current, times) - held)
+        outside = np.nonzero(deviation > band)[0]
+        settled = rise[0]
+        if len(outside):
+            k = outside[-1]
+            settled = np.interp(band, deviation[[k + 1, k]], times[[k + 1, k]])
+        worst = max(worst or 0.0, settled - rise[0])
+    if worst is None:
+        raise MeasurementError(f"{wave.source} holds no read to settle")
+    return worst
