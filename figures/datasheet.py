@@ -17,14 +17,14 @@ from matplotlib import ticker
 import numpy as np
 
 from figures import MeasurementError, noise
+from figures.aperture import READ_BAND
 from figures.budget import conditions, table
 from figures.held import pairs, settled_pairs
 from figures.thd import thd_with_noise
 from figures.post_function import STARTUP_PERIODS
 from figures.post_noise import logged, read_density
-from figures.post_thd import AMPLITUDE, CYCLES, SAMPLES
+from figures.post_thd import AMPLITUDE, SAMPLES, TONE
 from figures.waves import read
-from model.fit import PERIOD
 
 CONFIGURATIONS = ("pacsi", "pacsi_core")
 MODEL_RECORDS = {
@@ -33,6 +33,20 @@ MODEL_RECORDS = {
     "spectrum_1024": ("frequency_hz", "level_dbc"),
 }
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+LOW_TONE_ROW = "thd_156khz"
+
+# Figures that benches print at each corner, beside their rows: (bench, log, name)
+TIMING = {
+    "sample": ("clkgen", "run.log", "p1_fall_after_clk_fall_ns"),
+    "p2_rise": ("clkgen", "run.log", "p2_rise_after_clk_fall_ns"),
+    "settling": ("aperture", "post.log", "read_settling_ns"),
+    "p2_fall": ("clkgen", "run.log", "p2_fall_after_clk_rise_ns"),
+}
+APERTURE = {
+    "delay": ("aperture", "post.log", "aperture_delay_ns"),
+    "middle": ("aperture", "post.log", "lag_100ua_ns"),
+    "change": ("aperture", "post.log", "aperture_change_ns"),
+}
 
 # Each build of the core's GDS stamps it with the time, so a run's GDS is matched by its
 # generator instead: unchanged in git, and last committed before the run's report was written
@@ -271,17 +285,18 @@ def plot_held_error(run, picture):
     save(figure, picture)
 
 
-def plot_thd(amplitude, frequency, transistor, picture):
+def plot_thd(amplitude, frequency, transistors, picture):
+    """transistors holds (tone in Hz, THD) at tt, the specification's tone first."""
     figure, (left, right) = plt.subplots(1, 2, figsize=(PICTURE[0] * 1.4, PICTURE[1]))
     left.plot(amplitude["amplitude_ua"], amplitude["thd_dbc"], "o-", ms=3, label="model")
-    tone_mhz = CYCLES / (SAMPLES * PERIOD) / 1e6
+    tone_mhz = TONE / 1e6
     right.semilogx(frequency["frequency_hz"] / 1e6, frequency["thd_dbc"], "o-", ms=3, label="model")
     right.set_xticks([0.2, 0.5, 1, 2, 5])
     right.xaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
     right.xaxis.set_minor_formatter(ticker.NullFormatter())
-    if transistor is not None:
-        left.plot([25], [transistor], "s", color="C3", label="transistors, tt")
-        right.plot([tone_mhz], [transistor], "s", color="C3", label="transistors, tt")
+    if transistors:
+        left.plot([AMPLITUDE * 1e6], [transistors[0][1]], "s", color="C3", label="transistors, tt")
+        right.plot([tone / 1e6 for tone, _ in transistors], [thd for _, thd in transistors], "s", color="C3", label="transistors, tt")
     left.set_xlabel(f"amplitude (uA), at {tone_mhz:.4g} MHz")
     right.set_xlabel("frequency (MHz), at 25 uA")
     left.set_ylabel("THD (dBc)")
@@ -298,6 +313,15 @@ def plot_spectrum(spectrum, picture):
     axes.set_ylabel("level (dBc)")
     axes.grid(alpha=0.3)
     save(figure, picture)
+
+
+def printed(run, corners, figures):
+    """The figures that benches printed at each plain corner of a run, {corner: {key: value}}."""
+    found = {}
+    for corner in corners:
+        found[corner] = {key: logged(Path(run["folder"]) / "spec" / bench / corner / log, name)
+                         for key, (bench, log, name) in figures.items()}
+    return found
 
 
 def worst_corner(found, row):
@@ -384,10 +408,18 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
         raise MeasurementError("the run of pacsi holds no THD or no noise figure at tt")
     noisy = thd_with_noise(transistor, noise_typical * 1e-9, AMPLITUDE, SAMPLES)
     settling_corner = worst_corner(found, "settling")
+    low_tone_row = next((row for row in configurations["pacsi"]["rows"] if row["name"] == LOW_TONE_ROW), None)
+    low_tone = typical([(where, value) for key, where, value, _, _ in found if key == LOW_TONE_ROW])
+    if low_tone_row is None or low_tone is None:
+        raise MeasurementError(f"the run of pacsi holds no figure of row {LOW_TONE_ROW} at tt")
+    low_frequency = low_tone_row["at"]["ftone"]
+    corner_names = [corner["name"] for corner in configurations["pacsi"]["corners"]]
+    timing = printed(runs["pacsi"], corner_names, TIMING)
+    aperture = printed(runs["pacsi"], corner_names, APERTURE)
 
     pictures = pictures_named(out)
     plot_held_error(runs["pacsi"], pictures["held_error"])
-    plot_thd(models["thd_amplitude"], models["thd_frequency"], transistor, pictures["thd"])
+    plot_thd(models["thd_amplitude"], models["thd_frequency"], [(TONE, transistor), (low_frequency, low_tone)], pictures["thd"])
     plot_spectrum(models["spectrum_1024"], pictures["spectrum"])
     plot_settling(runs["pacsi"], settling_corner, pictures["settling"])
     plot_noise(runs["pacsi"], pictures["noise"])
@@ -421,6 +453,26 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
                    [20, 16, 16, 20, 28])
     lines += [
         "",
+        "Timing",
+        "------",
+        "",
+        "pacsi samples ``in`` at the fall of p1, which follows each fall of clk, and reads the sample out while p2 is high. "
+        "``out`` holds the sample from the rise of p2 plus the read's settling until p2 falls after the next rise of clk. "
+        "Outside that window ``out`` carries the keep-alive level, so the comparator and the converter must strobe inside it. "
+        "Every held figure of this datasheet is taken at the read instant, the next rise of clk plus the delay from the fall of clk to the sampling instant.",
+        "",
+        "The edges come from the clkgen bench on the generator's schematic, loaded with estimates of the switch gates and wires. "
+        f"The read's settling is the time from the rise of p2 until ``out`` stays within {READ_BAND * 1e9:.0f} nA of its value at the read instant, "
+        f"the worst over the aperture bench's samples on the whole cell. Both benches ran in {caption_run(pacsi)}.",
+        "",
+    ]
+    lines += table(["Corner", "Sampling instant, after clk fall (ns)", "p2 rises, after clk fall (ns)", "Read settles, after p2 rises (ns)",
+                    "Window opens, after clk fall (ns)", "Read instant, after clk rise (ns)", "Window closes, after clk rise (ns)"],
+                   [[name, number(edges["sample"]), number(edges["p2_rise"]), number(edges["settling"]), number(edges["p2_rise"] + edges["settling"]),
+                     number(edges["sample"]), number(edges["p2_fall"])] for name, edges in timing.items()],
+                   [10, 15, 15, 15, 15, 15, 15])
+    lines += [
+        "",
         "Characteristics",
         "---------------",
         "",
@@ -437,9 +489,30 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
         f"THD is judged without noise, since the transient's devices are silent. One record of {SAMPLES} held samples at 125 C "
         f"also carries the noise row's {number(noise_typical)} nA rms at tt, so its THD would read {number(noisy)} dBc "
         f"against the noiseless {number(transistor)} dBc at tt.",
+        "",
+        f"With the same amplitude, THD at tt reads {number(transistor)} dBc at {TONE / 1e6:.4g} MHz and {number(low_tone)} dBc at {low_frequency / 1e3:g} kHz. "
+        "The difference comes from the lag of the held value, whose harmonics grow with the sine's slope.",
     ]
     if area is not None:
         lines += ["", f"The drawn core, pacsi_core, is {area:,.0f} um² ({caption_run(core)})."]
+    lines += [
+        "",
+        "Aperture delay",
+        "--------------",
+        "",
+        "The held value lags the input at the sampling instant by about the fine loop's time constant. A fixed lag is only a delay, "
+        "but this one changes with the memory's current, so a sine's lag carries harmonics, and on a current ramp the lag is an error in proportion to the slope. "
+        "The aperture bench drives the input with a triangle that rises and falls at 10 uA a clock period across the input range, "
+        "and compares each held sample with the input at its sampling instant. The input there comes from a line fitted to the ramp before p1c falls, "
+        "since the switch edges kick the input current. On either side held minus input is the static error less the slope times the lag, "
+        "so the rising and the falling sample at one level give the lag there, and the static error cancels. "
+        "The aperture delay is the greatest lag over the sampled levels, and the aperture change is the difference between the lags at 75 and 125 uA. "
+        f"The figures come from the aperture bench in {caption_run(pacsi)}.",
+        "",
+    ]
+    lines += table(["Corner", "Aperture delay (ns)", "Lag at 100 uA (ns)", "Change from 75 to 125 uA (ns)"],
+                   [[name, number(lags["delay"]), number(lags["middle"]), number(lags["change"])] for name, lags in aperture.items()],
+                   [25, 25, 25, 25])
     lines += [
         "",
         "Error budget",
@@ -466,7 +539,7 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
         f".. figure:: {pictures['thd'].name}",
         "",
         f"   THD against amplitude and frequency from the real-number model (``{model_folder}/thd_amplitude.csv`` {model_commits['thd_amplitude']}, "
-        f"``thd_frequency.csv`` {model_commits['thd_frequency']}), with the transistors' figure of the THD bench at tt from {caption_run(pacsi)}.",
+        f"``thd_frequency.csv`` {model_commits['thd_frequency']}), with the transistors' figures of the THD bench at tt, at both tones of its rows, from {caption_run(pacsi)}.",
         "",
         f".. figure:: {pictures['spectrum'].name}",
         "",

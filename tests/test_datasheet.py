@@ -201,7 +201,8 @@ def whole_run(root, name, configuration):
             values.append((row["name"], "", "", row.get("unit", ""), "schematic"))
             continue
         for k, corner in enumerate(row.get("corners", corners)):
-            values.append((row["name"], corner, 10.0 + k, row.get("unit", ""), "layout" if name == "pacsi_core" else "schematic"))
+            value = -72.8 if row["name"] == "thd_156khz" else 10.0 + k
+            values.append((row["name"], corner, value, row.get("unit", ""), "layout" if name == "pacsi_core" else "schematic"))
     write_run(folder, rows, values)
     if (folder / "spec" / "noise").is_dir():
         shutil.rmtree(folder / "spec" / "noise")
@@ -226,6 +227,13 @@ def whole_run(root, name, configuration):
         spectrum(noise / "noise_sample.dat", "onoise_spectrum")
         spectrum(noise / "noise_read.dat", "onoise_spectrum", f"onoise.{LOAD_DEVICE}")
         (noise / "run.log").write_text("gf_transimpedance = 2.5e3\nload_resistance = 1.5e3\n")
+    for k, corner in enumerate(corners):
+        for bench in ("clkgen", "aperture"):
+            (spec / bench / corner).mkdir(parents=True, exist_ok=True)
+        (spec / "clkgen" / corner / "run.log").write_text(
+            f"p1_fall_after_clk_fall_ns = {14.3 + k:.2f}\np2_rise_after_clk_fall_ns = {16.0 + k:.2f}\np2_fall_after_clk_rise_ns= {16.1 + k:.2f}\n")
+        (spec / "aperture" / corner / "post.log").write_text(
+            f"aperture_delay_ns = {6.9 + k:.2f}\naperture_change_ns = 0.79\nlag_100ua_ns = {5.8 + k:.2f}\nread_settling_ns = {26.0 + k:.2f}\n")
 
 
 def test_the_datasheet_from_synthetic_runs(tmp_path):
@@ -254,9 +262,30 @@ def test_the_datasheet_from_synthetic_runs(tmp_path):
     assert "-63.9" in text and "-740" in text and "15,328 um²" in text
     assert "One record of 64 held samples at 125 C also carries the noise row's 10 nA rms at tt" in text
     assert "each applied on phase 2" in text
+    assert "THD at tt reads 10 dBc at 1.094 MHz and -72.8 dBc at 156.25 kHz" in text
 
 
-@pytest.mark.parametrize("missing", ["budget", "model", "run"])
+def test_the_datasheet_gives_the_read_window_and_the_aperture_delay_at_each_corner(tmp_path):
+    configurations = {name: datasheet.configuration(f"signoff/{name}.toml") for name in datasheet.CONFIGURATIONS}
+    for name, configuration in configurations.items():
+        whole_run(tmp_path / "signoff", name, configuration)
+    write_model(tmp_path / "model")
+    budget_record = tmp_path / "budget.json"
+    budget_record.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "distortion_dbc": {}, "offset_a": {}}))
+    out = tmp_path / "datasheet.rst"
+    datasheet.document(out, root=tmp_path / "signoff", budget_record=budget_record, model_folder=tmp_path / "model")
+    text = out.read_text()
+    timing = text[text.index("Timing\n------"):text.index("Characteristics\n")]
+    assert "carries the keep-alive level" in timing and "within 200 nA" in timing
+    # tt: p1 falls 14.3 ns and p2 rises 16 ns after clk falls, the read settles 26 ns later and p2 falls 16.1 ns after clk rises
+    assert "   * - tt\n     - 14.3\n     - 16\n     - 26\n     - 42\n     - 14.3\n     - 16.1\n" in timing
+    assert "   * - ss_cold\n     - 15.3\n     - 17\n     - 27\n     - 44\n     - 15.3\n     - 17.1\n" in timing
+    aperture = text[text.index("Aperture delay\n------"):text.index("Error budget\n")]
+    assert "   * - tt\n     - 6.9\n     - 5.8\n     - 0.79\n" in aperture
+    assert "   * - ff_hot\n     - 9.9\n     - 8.8\n     - 0.79\n" in aperture
+
+
+@pytest.mark.parametrize("missing", ["budget", "model", "run", "aperture"])
 def test_the_datasheet_fails_on_a_missing_input(tmp_path, missing):
     configurations = {name: datasheet.configuration(f"signoff/{name}.toml") for name in datasheet.CONFIGURATIONS}
     for name, configuration in configurations.items():
@@ -264,10 +293,12 @@ def test_the_datasheet_fails_on_a_missing_input(tmp_path, missing):
             whole_run(tmp_path / "signoff", name, configuration)
     if missing != "model":
         write_model(tmp_path / "model")
+    if missing == "aperture":
+        (tmp_path / "signoff" / "pacsi" / "spec" / "aperture" / "ss_hot" / "post.log").unlink()
     budget_record = tmp_path / "budget.json"
     if missing != "budget":
         budget_record.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "distortion_dbc": {}, "offset_a": {}}))
-    says = {"budget": "make budget", "model": "make model", "run": "signoff run signoff/pacsi_core.toml"}[missing]
+    says = {"budget": "make budget", "model": "make model", "run": "signoff run signoff/pacsi_core.toml", "aperture": "ss_hot/post.log is missing"}[missing]
     with pytest.raises(MeasurementError, match=says):
         datasheet.document(tmp_path / "datasheet.rst", root=tmp_path / "signoff", budget_record=budget_record, model_folder=tmp_path / "model")
 
