@@ -103,6 +103,7 @@ def thd_deck(header, netlist, cells, part=0, parts=1):
     includes = 0
     changed = []
     skipped = fit.SAMPLES - fit.SAMPLES // parts
+    tone = re.search(r"(?im)^\s*\.param\s+ftone\s*=\s*(\S+)", text)
     for line in lines[1:]:
         found = re.match(r'(?i)^\s*\.include\s+"?([^"\s]+)"?', line)
         if found:
@@ -113,7 +114,7 @@ def thd_deck(header, netlist, cells, part=0, parts=1):
         if re.match(r"(?i)^\s*\.param\s+vdd\s*=", line):
             continue
         if parts > 1:
-            line, kind = thd_part(line, part * fit.SAMPLES // parts, skipped, part)
+            line, kind = thd_part(line, part * fit.SAMPLES // parts, skipped, part, tone[1] if tone else None)
             changed += [kind] * bool(kind)
         body.append(line)
         if line.strip().lower() == ".control":
@@ -125,12 +126,13 @@ def thd_deck(header, netlist, cells, part=0, parts=1):
     return head(title, header, netlist, cells) + "\n" + "\n".join(body) + "\n"
 
 
-def thd_part(line, first, skipped, part):
+def thd_part(line, first, skipped, part, tone=None):
     """One line of the THD deck for the part whose first sample is first, and what was changed in it:
     the sine advanced by first periods, the run shortened by skipped periods, or the record's name."""
     sine = re.match(r"(?i)^(isense\s+\S+\s+\S+\s+sin\(\s*\S+\s+\S+\s+)(\S+)\s*\)\s*$", line)
     if sine:
-        phase = 360 * ((number(sine[2]) * first * fit.PERIOD) % 1)
+        frequency = tone if sine[2].lower() == "{ftone}" and tone else sine[2]
+        phase = 360 * ((number(frequency) * first * fit.PERIOD) % 1)
         return f"{sine[1]}{sine[2]} 0 0 {phase:.9g})", "sine"
     run = re.match(r"(?i)^(\s*tran\s+\S+\s+)(\S+)(\s.*)$", line)
     if run:

@@ -17,7 +17,7 @@ def test_thd_deck_is_the_thd_bench_on_the_given_netlist():
     body = (ROOT / "benches" / "thd.sp").read_text()
     assert deck.startswith("* pacsi THD")
     assert deck.index('.include "/h.spice"') < deck.index('.include "/n.spice"') < deck.index("CELLS")
-    for line in ("isense 0 sense sin(100u 25u 1.09375e6)", ".options reltol=1e-6 vntol=1e-7", "wrdata thd.dat"):
+    for line in (".param ftone=1.09375e6", "isense 0 sense sin(100u 25u {ftone})", ".options reltol=1e-6 vntol=1e-7", "wrdata thd.dat"):
         assert line in body and line in deck
     assert "rsense sense 0 100k" in deck and "vclk clk_src 0 pulse" in deck
     assert ".param vdd=1.8" not in deck and "../cells/pacsi.spice" not in deck
@@ -36,7 +36,7 @@ def test_thd_deck_refuses_a_changed_bench(tmp_path, monkeypatch):
 def test_each_part_advances_the_sine_and_shortens_the_run(part, phase, record):
     deck = bench.thd_deck(Path("/h.spice"), Path("/n.spice"), "", part, 4)
     whole = bench.thd_deck(Path("/h.spice"), Path("/n.spice"), "")
-    assert f"isense 0 sense sin(100u 25u 1.09375e6 0 0 {phase})" in deck
+    assert f"isense 0 sense sin(100u 25u {{ftone}} 0 0 {phase})" in deck
     assert "tran 0.1n 2.55e-06 0 0.2n" in deck and "tran 0.1n 7.35u 0 0.2n" in whole
     assert f"wrdata {record} v(clk)" in deck and "thd.dat" not in deck
     assert deck.replace(f" 0 0 {phase})", ")").replace("2.55e-06", "7.35u").replace(record, "thd.dat") == whole
@@ -44,7 +44,7 @@ def test_each_part_advances_the_sine_and_shortens_the_run(part, phase, record):
 
 def test_parts_refuse_a_sine_that_they_can_not_advance(tmp_path, monkeypatch):
     changed = tmp_path / "thd.sp"
-    changed.write_text((ROOT / "benches" / "thd.sp").read_text().replace("sin(100u 25u 1.09375e6)", "sin(100u 25u 1.09375e6 0 0 30)"))
+    changed.write_text((ROOT / "benches" / "thd.sp").read_text().replace("sin(100u 25u {ftone})", "sin(100u 25u {ftone} 0 0 30)"))
     monkeypatch.setattr(bench, "THD_DECK", changed)
     monkeypatch.setattr(bench, "BENCHES", ROOT / "benches")
     with pytest.raises(MeasurementError, match="sine, tran and wrdata"):
