@@ -3,44 +3,33 @@
 import numpy as np
 
 from figures import MeasurementError
-from figures.held import INPUT_LEAD
 from figures.waves import at, crossings
 
-FIT_WINDOW = 10e-9
-FIT_POINTS = 41
-STRAIGHTNESS = 0.02
 READ_BAND = 200e-9
 
 
-def ramp_at_instants(wave, vdd, instants, iin="i(vin)", p1c="v(xdut.p1c)"):
-    """(input, slope) of i(vin) at each sampling instant, in A and A/s.
+def ramp_at_instants(instants, inputs, input_times):
+    """(input, slope) at each sampling instant, in A and A/s.
 
-    When p1c falls the coarse memory stops following and the cell's input impedance steps, which
-    kicks i(vin) by about 2 uA and leaves a tail of several ns up to the sampling instant. A line
-    is therefore fitted to the 10 ns of ramp that end INPUT_LEAD before p1c starts to fall (90% of
-    vdd), and carried to the instant.
+    The inputs are read as every bench reads them, INPUT_LEAD before p1 starts to fall. The slope
+    comes from the inputs of the neighbouring samples, a period apart, so that the kicks of the
+    phase edges, which repeat each period at nearly the same level, fall out of it. Where a corner
+    of the triangle lies between a sample and one neighbour, the two differences disagree, and the
+    steeper one, to the neighbour on the same ramp, is taken. Each input is then carried along its
+    slope to the sampling instant.
     """
-    t, current = wave["time"], wave[iin]
-    starts = crossings(t, wave[p1c], 0.9 * vdd, rising=False)
-    values, slopes = [], []
-    previous = t[0]
-    for instant in np.asarray(instants, float):
-        edge = starts[(starts > previous) & (starts < instant)]
-        if not len(edge):
-            raise MeasurementError(f"{wave.source}: p1c does not fall between the samples at {previous:.4g} and {instant:.4g} s")
-        end = edge[-1] - INPUT_LEAD
-        if end - FIT_WINDOW < t[0]:
-            raise MeasurementError(f"{wave.source} starts less than {FIT_WINDOW * 1e9:g} ns before the sample at {instant:.4g} s")
-        grid = np.linspace(end - FIT_WINDOW, end, FIT_POINTS)
-        ramp = at(t, current, grid)
-        slope, value = np.polyfit(grid - instant, ramp, 1)
-        bend = np.max(np.abs(np.polyval((slope, value), grid - instant) - ramp))
-        if bend > STRAIGHTNESS * abs(slope) * FIT_WINDOW:
-            raise MeasurementError(f"{wave.source}: {iin} is no straight ramp before the sample at {instant:.4g} s (off by {bend * 1e9:.3g} nA)")
-        values.append(value)
-        slopes.append(slope)
-        previous = instant
-    return np.array(values), np.array(slopes)
+    instants, inputs, input_times = (np.asarray(values, float) for values in (instants, inputs, input_times))
+    if not instants.shape == inputs.shape == input_times.shape or instants.ndim != 1 or len(instants) < 2:
+        raise MeasurementError("the aperture record needs two or more samples, each with its input and its input's instant")
+    steps = np.diff(inputs) / np.diff(input_times)
+    slopes = []
+    for k in range(len(inputs)):
+        near = steps[max(k - 1, 0) : k + 1]
+        steep = near[np.argmax(np.abs(near))]
+        agree = len(near) == 2 and near[0] * near[1] > 0 and np.min(np.abs(near)) >= 0.75 * np.max(np.abs(near))
+        slopes.append(np.mean(near) if agree else steep)
+    slopes = np.array(slopes)
+    return inputs + slopes * (instants - input_times), slopes
 
 
 def sides(levels, errors, slopes):

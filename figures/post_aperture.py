@@ -4,7 +4,7 @@ import numpy as np
 
 from figures import post
 from figures.aperture import aperture_delay, lag, ramp_at_instants, read_settling, shared_levels, sides
-from figures.held import after_periods, errors, pairs, sample_times
+from figures.held import INPUT_LEAD, after_periods, errors, pairs, sample_times
 from figures.waves import read
 
 SETTLE_PERIODS = 8
@@ -18,12 +18,12 @@ CHANGE_LEVELS = (75e-6, 125e-6)
 def measure():
     wave = read(post.folder() / "aperture.dat")
     vdd = post.vdd()
-    instants, _, held = pairs(wave, vdd)
-    _, reads, _ = sample_times(wave, vdd)
+    instants, inputs, held = pairs(wave, vdd)
+    _, reads, edge_starts = sample_times(wave, vdd)
     settled = after_periods(wave, vdd, instants, SETTLE_PERIODS)
-    instants, held, reads = instants[settled], held[settled], reads[settled]
+    instants, inputs, held, reads = instants[settled], inputs[settled], held[settled], reads[settled]
 
-    inputs, slopes = ramp_at_instants(wave, vdd, instants)
+    inputs, slopes = ramp_at_instants(instants, inputs, edge_starts[settled] - INPUT_LEAD)
     rising, falling = sides(inputs, errors(inputs, held, 4, "aperture"), slopes)
     lags = [lag(level, rising, falling) for level in LEVELS]
     low, high = (lag(level, rising, falling) for level in CHANGE_LEVELS)

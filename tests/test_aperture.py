@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from figures import MeasurementError, post_aperture
-from figures.aperture import aperture_delay, lag, read_settling, sides
+from figures.aperture import aperture_delay, lag, ramp_at_instants, read_settling, sides
 from figures.waves import read
 from synthetic import DELAY, EDGE, KEEP_ALIVE, PERIOD, VDD
 
@@ -138,7 +138,7 @@ def test_sides_need_both_ramps():
     "settings, says",
     [
         ({"lag_of": lambda level: 6e-9, "top": 50e-6}, "no sample after 8 periods"),
-        ({"lag_of": lambda level: 6e-9, "columns": ["v(clk)", "v(xdut.p1)", "v(xdut.p2)", "i(vin)", "i(vdiode)"]}, "no column v\\(xdut.p1c\\)"),
+        ({"lag_of": lambda level: 6e-9, "columns": ["v(clk)", "v(xdut.p1)", "v(xdut.p1c)", "v(xdut.p2)", "i(vdiode)"]}, "no column i\\(vin\\)"),
         ({"lag_of": lambda level: 6e-9, "top": 100e-6}, "outside the"),
     ],
 )
@@ -147,23 +147,20 @@ def test_records_that_hold_no_lag_fail(tmp_path, monkeypatch, settings, says):
         measured(tmp_path, monkeypatch, **settings)
 
 
-def test_a_bent_input_before_the_sample_fails(tmp_path, monkeypatch):
-    ramp_record(tmp_path / "aperture.dat", lag_of=lambda level: 6e-9)
-    wave = read(tmp_path / "aperture.dat")
-    lines = (tmp_path / "aperture.dat").read_text().splitlines()
-    t = wave["time"]
-    column = lines[0].split().index("i(vin)")
-    bent = [lines[0]]
-    for time, line in zip(t, lines[1:]):
-        fields = line.split()
-        if 1230e-9 < time < 1234e-9:
-            fields[column] = f"{float(fields[column]) + 1e-6:.15e}"
-        bent.append(" ".join(fields))
-    (tmp_path / "aperture.dat").write_text("\n".join(bent) + "\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    with pytest.raises(MeasurementError, match="no straight ramp"):
-        post_aperture.measure()
+def test_the_slope_comes_from_the_neighbours_on_the_same_ramp():
+    # Inputs a period apart up a ramp of 1 uA a period to a corner half a period after the third sample
+    instants = np.arange(5) * 100e-9 + 2e-9
+    inputs = np.array([50.0, 51.0, 52.0, 52.0, 51.0]) * 1e-6
+    values, slopes = ramp_at_instants(instants, inputs, instants - 2e-9)
+    assert slopes == pytest.approx([10.0, 10.0, 10.0, -10.0, -10.0])
+    assert values == pytest.approx(inputs + slopes * 2e-9)
+
+
+def test_unequal_samples_need_their_instants():
+    with pytest.raises(MeasurementError, match="two or more samples"):
+        ramp_at_instants([1e-6], [50e-6], [0.99e-6])
+    with pytest.raises(MeasurementError, match="two or more samples"):
+        ramp_at_instants([1e-6, 1.1e-6], [50e-6], [0.99e-6, 1.09e-6])
 
 
 def test_a_missing_record_fails(tmp_path, monkeypatch):
