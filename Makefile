@@ -84,9 +84,10 @@ model: $(PYTHON) gds
 records: $(PYTHON)
 	$(PYTHON) -m model.records $(MODEL_RUN)/spec/model/tt/model runs/model
 
-# Error budget at tt: one signoff sim run a bench, two at a time, each stamped with its commit
+# Error budget at tt: one signoff sim run a bench, two at a time, each stamped with its commit.
+# The stretched staircase is the longest run, so it starts first.
 BUDGET := build/budget
-BUDGET_RUNS := budget_settling thd budget_injection function noise offset budget_conductance
+BUDGET_RUNS := budget_stretched thd budget_staircase budget_injection function noise offset budget_conductance
 BUDGET_FLAGS_offset := --samples 0
 
 # The core's GDS is built only where it is missing, since each build stamps a new time in it

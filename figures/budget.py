@@ -1,4 +1,4 @@
-"""Error budget at tt: distortion and offset split among injection, output conductance, settling and noise."""
+"""Error budget at tt: distortion and offset split among injection, output conductance, lag, settling and noise."""
 
 import json
 import re
@@ -27,9 +27,17 @@ FIT_DEGREE = 5
 GATE_LEAD = 1e-9
 GATE_DELAY = 0.5e-9
 
-# The stretched run samples each phase of the sine a little earlier, by three quarters of the
-# delay from the clk fall to the p1 fall, so its inputs differ by up to about 2 uA
-INPUT_MATCH = 3e-6
+# The staircase holds the sine where the THD bench reads its input, so the two inputs differ by the
+# current that the sine's slope draws into the capacitance at in, 0.35 uA at tt on the circuit of
+# commit 68dbd7c. One period's slip
+# of the staircase misses by up to 17 uA.
+STAIRCASE_MATCH = 1e-6
+
+# Both staircases hold the same levels, so their inputs differ only as sum settles further
+STRETCHED_MATCH = 0.1e-6
+
+# The stretched staircase must give settling at least this many times longer
+LEAST_STRETCH = 1.5
 
 # The deck's gate steps and those read from its record may differ by the deck's 6-digit instants
 GATE_MATCH = 0.05e-3
@@ -37,7 +45,7 @@ GATE_MATCH = 0.05e-3
 # A static curve may be read this far outside its levels
 REACH = 2e-6
 
-RUNS = ("budget_injection", "budget_conductance", "budget_settling", "thd", "noise", "offset", "function")
+RUNS = ("budget_injection", "budget_conductance", "budget_staircase", "budget_stretched", "thd", "noise", "offset", "function")
 
 
 # Records of the budget decks' run logs
@@ -187,19 +195,49 @@ def held_record(wave, vdd, settle=THD_SETTLE, length=SAMPLES):
     return inputs[keep][:length], held[keep][:length]
 
 
-def settling_errors(nominal, stretched):
-    """held - input at the nominal clock less that at the stretched clock, sample by sample.
+SLOPE_AND_STEP = ("thd", "budget_staircase", "budget_stretched")
 
-    nominal and stretched are (inputs, held) records of the same stimulus, whose inputs must
-    line up.
+
+def slope_and_step(folders, vdd):
+    """((sine, staircase, stretched) records, lag, settling, stretch) from the runs' folders by bench."""
+    waves = {bench: read(Path(folders[bench]) / f"{bench}.dat") for bench in SLOPE_AND_STEP}
+    records = [held_record(waves[bench], vdd) for bench in SLOPE_AND_STEP]
+    lag, settling = lag_and_settling(*records)
+    return records, lag, settling, stretch(waves["budget_staircase"], waves["budget_stretched"], vdd)
+
+
+def lag_and_settling(sine, staircase, stretched):
+    """(lag, settling) sample by sample, from (inputs, held) records of 64 samples.
+
+    The sine's held-minus-input error holds the static error, the lag and settling. The
+    staircase's holds the static error and settling, since its input is still at each sampling
+    instant. The stretched staircase's holds the static error alone.
     """
-    (inputs, held), (slow_inputs, slow_held) = nominal, stretched
-    if np.shape(inputs) != np.shape(slow_inputs):
-        raise MeasurementError("the nominal and stretched records are not of one length")
-    worst = float(np.max(np.abs(np.asarray(inputs) - np.asarray(slow_inputs))))
-    if worst > INPUT_MATCH:
-        raise MeasurementError(f"the stretched record's inputs miss the nominal ones by up to {worst * 1e6:.3g} uA, so its samples do not line up")
-    return (np.asarray(held) - inputs) - (np.asarray(slow_held) - slow_inputs)
+    errors = [held_errors(record, what) for record, what in ((sine, "sine"), (staircase, "staircase"), (stretched, "stretched staircase"))]
+    lined_up(sine[0], staircase[0], STAIRCASE_MATCH, "staircase's", "THD bench's")
+    lined_up(staircase[0], stretched[0], STRETCHED_MATCH, "stretched staircase's", "staircase's")
+    return errors[0] - errors[1], errors[1] - errors[2]
+
+
+def held_errors(record, what, length=SAMPLES):
+    inputs, held = (np.asarray(values, float) for values in record)
+    if inputs.shape != (length,) or held.shape != (length,):
+        raise MeasurementError(f"the {what} record holds {inputs.size} inputs and {held.size} held samples, not {length}")
+    return held - inputs
+
+
+def lined_up(inputs, reference, tolerance, what, against):
+    worst = float(np.max(np.abs(np.asarray(inputs, float) - np.asarray(reference, float))))
+    if not worst <= tolerance:
+        raise MeasurementError(f"the {what} inputs miss the {against} by up to {worst * 1e6:.3g} uA, so its samples do not line up")
+
+
+def stretch(staircase_wave, stretched_wave, vdd):
+    """The stretched staircase's sampling period over the staircase's, each the median over its record."""
+    ratio = np.median(np.diff(pairs(stretched_wave, vdd)[0])) / np.median(np.diff(pairs(staircase_wave, vdd)[0]))
+    if not ratio >= LEAST_STRETCH:
+        raise MeasurementError(f"the stretched staircase's sampling period is {ratio:.3g} times the staircase's, under {LEAST_STRETCH:g}")
+    return float(ratio)
 
 
 # Distortion
@@ -270,6 +308,23 @@ def run_commit(root, bench):
 
 # The budget
 
+STATIC = ("injection", "conductance", "coupling", "read")
+
+
+def static_error_of(curves, currents):
+    """The static shares' curves read at each current and added."""
+    return sum(curves[name](currents) for name in STATIC)
+
+
+def input_miss(curves, staircase_inputs, inputs, fundamental):
+    """(largest input difference, harmonics' amplitude) of the static error that the staircase's
+    inputs carry beyond the sine's, which the lag share holds with the opposite sign."""
+    staircase_inputs, inputs = np.asarray(staircase_inputs, float), np.asarray(inputs, float)
+    miss = static_error_of(curves, staircase_inputs) - static_error_of(curves, inputs)
+    amplitude = 2 * abs(fundamental) / SAMPLES
+    return float(np.max(np.abs(staircase_inputs - inputs))), harmonic_amplitude(10 ** (dbc(phasors(miss)[1], fundamental) / 10), amplitude)
+
+
 def budget(root):
     """Every share and whole-cell figure of the budget, from the runs under root."""
     root = Path(root)
@@ -300,15 +355,14 @@ def budget(root):
     }
 
     # Distortion
-    nominal = held_record(read(folders["thd"] / "thd.dat"), vdd)
-    stretched = held_record(read(folders["budget_settling"] / "budget_settling.dat"), vdd)
+    (nominal, staircase, stretched), lag, settling, factor = slope_and_step(folders, vdd)
     inputs, held = nominal
-    settling = settling_errors(nominal, stretched)
     fundamental, _ = phasors(held)
     amplitude = 2 * abs(fundamental) / SAMPLES
     records = {
         "injection": curves["injection"](inputs),
         "conductance": curves["conductance"](inputs),
+        "lag": lag,
         "settling": settling,
         "coupling": curves["coupling"](inputs),
         "read": curves["read"](inputs),
@@ -316,10 +370,12 @@ def budget(root):
     }
     shares = {name: phasors(record)[1] for name, record in records.items()}
 
+    worst, miss = input_miss(curves, staircase[0], inputs, fundamental)
+    staircase_inputs = {"worst_a": worst, "harmonics_a": miss}
+
     # What the stretched record holds beyond the static curves, which no share explains
     slow_inputs, slow_held = stretched
-    static = sum(curves[name](slow_inputs) for name in ("injection", "conductance", "coupling", "read"))
-    remainder = (np.asarray(slow_held) - slow_inputs) - static
+    remainder = (np.asarray(slow_held) - slow_inputs) - static_error_of(curves, slow_inputs)
     sigma = noise_rms(folders["noise"])
     noise_power = noise_ratio(sigma, amplitude, SAMPLES)
     deterministic = sum(shares.values())
@@ -335,14 +391,15 @@ def budget(root):
     # Offset at the offset bench's input, and the function bench's mean
     _, offset_inputs, offset_held = settled_pairs(read(folders["offset"] / "offset.dat"), vdd, OFFSET_SETTLE)
     level = float(np.mean(offset_inputs))
-    offset = {name: float(curves[name](level)) for name in ("injection", "conductance", "coupling", "read")}
+    offset = {name: float(curves[name](level)) for name in STATIC}
+    offset["lag"] = float(np.mean(lag))
     offset["settling"] = float(np.mean(settling))
     offset["noise"] = 0.0
-    offset["sum"] = sum(offset[name] for name in ("injection", "conductance", "settling", "noise", "coupling", "read"))
+    offset["sum"] = sum(offset[name] for name in ("injection", "conductance", "lag", "settling", "noise", "coupling", "read"))
     offset["whole"] = float(np.mean(offset_held - offset_inputs))
     offset["remainder"] = float(np.mean(remainder))
     _, function_inputs, function_held = settled_pairs(read(folders["function"] / "function.dat"), vdd, FUNCTION_STARTUP)
-    predicted = sum(curves[name](function_inputs) for name in ("injection", "conductance", "coupling", "read"))
+    predicted = static_error_of(curves, function_inputs)
     function = {
         "mean": float(np.mean(function_held - function_inputs)),
         "predicted_mean": float(np.mean(predicted)),
@@ -357,6 +414,8 @@ def budget(root):
         "commit": commits.pop(),
         "folders": {bench: str(folder) for bench, folder in folders.items()},
         "amplitude_a": amplitude,
+        "stretch": factor,
+        "staircase_inputs": staircase_inputs,
         "offset_input_a": level,
         "noise_rms_a": sigma,
         "distortion_dbc": distortion,
@@ -381,7 +440,8 @@ def budget(root):
 SHARES = [
     ("injection", "Injection, the held gates' steps as Sc and Sf open"),
     ("conductance", "Output conductance, ``sum`` at its read voltage against its sampling one"),
-    ("settling", "Settling, the nominal clock against one stretched fourfold"),
+    ("lag", "Lag, the THD bench against the staircase of its samples"),
+    ("settling", "Settling, the staircase at the nominal clock against the stretched one"),
     ("noise", "Noise, expected in the harmonic bins (an estimate from .noise)"),
 ]
 OTHERS = [
@@ -407,7 +467,7 @@ def table(header, rows, widths):
 
 def document(result, generator="figures/budget.py"):
     distortion, harmonics, offset, function = result["distortion_dbc"], result["harmonics_a"], result["offset_a"], result["function_a"]
-    temperatures = result["temperatures"]
+    temperatures, staircase_inputs = result["temperatures"], result["staircase_inputs"]
     runs = ", ".join(f"``{bench}``" for bench in RUNS)
     lines = [
         "Error budget",
@@ -417,7 +477,7 @@ def document(result, generator="figures/budget.py"):
         f"({result['vdd']:g} V, {temperatures['thd']:g} C) at commit {result['commit']}, one run a bench: {runs}. "
         "The core is drawn and extracted, and the output mirror and the phase generator are schematics.",
         "",
-        "We split the two errors that the whole cell shows at typical, its distortion and its offset, among the four mechanisms "
+        "We split the two errors that the whole cell shows at typical, its distortion and its offset, among the mechanisms "
         "of a switched-current memory. Each share comes from a run that isolates it. Injection is the change of the memory current that the held gates' steps "
         "make, from an 11-level staircase in which each gate is read with both switches closed and again just after p1 falls. "
         "The memory current is taken from operating points with the gates tied to each pair of levels, S_in and S_out forced open and ``sum`` forced "
@@ -425,11 +485,22 @@ def document(result, generator="figures/budget.py"):
         "current between the closed switches and the sampling instant, since ``sum`` rises as the fine memory absorbs the coarse error and the sense mirror's "
         "100 kOhm then passes less. Output conductance is the change of the "
         "memory current between the voltage of ``sum`` on sampling and on the read, with the gates held at their sampled levels, S_in and S_out "
-        "forced open and ``sum`` forced through 1 Ohm. Settling is the held-minus-input error of the THD bench at 10 MS/s less that of the same "
-        "sine with every clock period and the sine stretched fourfold, sample by sample. Noise is the noise bench's estimate, sampled and read "
+        "forced open and ``sum`` forced through 1 Ohm. Noise is the noise bench's estimate, sampled and read "
         f"parts together, at {temperatures['noise']:g} C.",
         "",
-        "Three lines lie outside the four mechanisms. Hold coupling is the drift of the held gates between the p1 fall and the read "
+        "The lag is the error that follows the input's slope at the sampling instant, since the fine loop's time constant changes with "
+        "the memory's current. Settling is what a longer clock period takes off the error of an input held still, the error that follows "
+        "the step from the previous sample and any slow settling that follows the level itself. The THD bench's held-minus-input error "
+        "holds the static shares, the lag and settling. A staircase of its 64 samples, each held still through its sampling instant and "
+        "stepped on phase 2 while ``in`` is on the dump diode, holds the static shares and settling, and the same staircase with every clock "
+        f"period stretched {result['stretch']:.3g} times holds the static shares alone. The lag is the THD bench's error less the staircase's, "
+        "and settling the staircase's less the stretched staircase's, sample by sample. The split takes the lag and settling to add. "
+        "Each level of the staircase is the sine's value where the THD bench reads its input. "
+        "The current that reaches ``in`` then misses the THD bench's by the current that the sine's slope draws into the capacitance at ``in``, "
+        f"by {staircase_inputs['worst_a'] * 1e6:.3g} uA at most, and read through the static curves this difference puts "
+        f"{number(staircase_inputs['harmonics_a'] * 1e9)} nA of harmonics into the lag share.",
+        "",
+        "Three lines lie outside the mechanisms. Hold coupling is the drift of the held gates between the p1 fall and the read "
         "instant, as ``sum`` and ``drain`` move to their read voltages, taken in the same way. "
         "The read path is the rest of the output error of a read with the gates held, the error that S_out and the output mirror add "
         "on the way from ``sum`` to ``out``. The input node is the distortion of the current that actually enters ``in`` from the "
@@ -449,14 +520,14 @@ def document(result, generator="figures/budget.py"):
         ["Sum of all but noise, in power", number(harmonics["power_sum"] * 1e9), number(distortion["power_sum"], 4)],
         ["Whole cell, THD bench", number(harmonics["whole"] * 1e9), number(distortion["whole"], 4)],
         ["Sum with noise added in power", number(harmonics["with_noise"] * 1e9), number(distortion["with_noise"], 4)],
-        ["Remainder, the stretched record's error less the static shares", number(harmonics["remainder"] * 1e9), number(distortion["remainder"], 4)],
+        ["Remainder, the stretched staircase's error less the static shares", number(harmonics["remainder"] * 1e9), number(distortion["remainder"], 4)],
     ]
     lines += table(["Share", "Harmonics (nA)", "THD (dBc)"], rows, [60, 20, 20])
     lines += [
         "",
         "We add the deterministic shares harmonic by harmonic as complex bins, because each is an error of the same 64 samples "
         "and they superpose, so their sum is what the whole cell's THD should be, while the power sum would hold only if their phases were unrelated. "
-        "The remainder is what the stretched record's error holds beyond the static shares read at its inputs. It is the part of the whole cell's "
+        "The remainder is what the stretched staircase's error holds beyond the static shares read at its inputs. It is the part of the whole cell's "
         "error that no share explains, and it is not in the sum. "
         f"Noise is random and adds in power. ngspice's devices are silent in a transient, so the whole cell's figure holds no noise. "
         f"The noise of {result['noise_rms_a'] * 1e9:.3g} nA rms would spread evenly over every bin of a silicon record and put the amount shown into the eight harmonic bins.",
@@ -465,13 +536,13 @@ def document(result, generator="figures/budget.py"):
         "------",
         "",
         f"The offset is the held-minus-input error of the offset bench on its nominal sample, at {result['offset_input_a'] * 1e6:.4g} uA of input. "
-        "A static share is its curve read at that input. Settling adds no error to a constant input, and we give its mean over the THD stimulus. "
+        "A static share is its curve read at that input. The lag and settling add no error to a constant input, and we give their means over the THD stimulus. "
         "Noise has no mean.",
         "",
     ]
     rows = [[label.split(",")[0], number(offset[name] * 1e9, 4)] for name, label in SHARES + OTHERS[:2]]
     rows += [["Sum", number(offset["sum"] * 1e9, 4)], ["Whole cell, offset bench", number(offset["whole"] * 1e9, 4)],
-             ["Remainder, mean over the stretched record", number(offset["remainder"] * 1e9, 4)]]
+             ["Remainder, mean over the stretched staircase", number(offset["remainder"] * 1e9, 4)]]
     lines += table(["Share", "Offset (nA)"], rows, [60, 40])
     lines += [
         "",
@@ -480,7 +551,7 @@ def document(result, generator="figures/budget.py"):
         "",
         "The function bench's full-range sine gives a mean held-minus-input error of "
         f"{function['mean'] * 1e9:.4g} nA and a worst of {function['worst'] * 1e9:.4g} nA. The static shares read at its inputs give a mean of "
-        f"{function['predicted_mean'] * 1e9:.4g} nA and a worst of {function['predicted_worst'] * 1e9:.4g} nA. Its settling was not run stretched, so it is left out.",
+        f"{function['predicted_mean'] * 1e9:.4g} nA and a worst of {function['predicted_worst'] * 1e9:.4g} nA. Its lag and settling were not measured, so they are left out.",
         "",
         "Levels",
         "------",

@@ -1,4 +1,6 @@
 import json
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,7 @@ from figures.thd import noise_ratio, thd_dbc
 from figures.waves import read
 from synthetic import DELAY, EDGE, PERIOD, VDD, record
 
+ROOT = Path(__file__).resolve().parent.parent
 LEVELS = np.linspace(50e-6, 150e-6, 11)
 n = np.arange(64)
 
@@ -156,17 +159,139 @@ def test_curve_follows_a_cubic_and_stays_in_its_levels():
         budget.Curve(inputs[::-1], errors, "test")
 
 
-# Settling
+# Lag and settling
 
-def test_settling_is_the_nominal_error_less_the_stretched_one():
-    inputs = 100e-6 + tone(1, 25e-6)
-    nominal = (inputs, inputs + 50e-9 + tone(2, 30e-9))
-    stretched = (inputs + 1e-6, inputs + 1e-6 + 50e-9)
-    assert budget.settling_errors(nominal, stretched) == pytest.approx(tone(2, 30e-9), abs=1e-15)
-    with pytest.raises(MeasurementError, match="do not line up"):
-        budget.settling_errors(nominal, (np.roll(inputs, 1), np.roll(inputs, 1)))
-    with pytest.raises(MeasurementError, match="one length"):
-        budget.settling_errors(nominal, (inputs[:63], inputs[:63]))
+SINE = 100e-6 + 25e-6 * np.sin(2 * np.pi * 7 * (np.arange(73) - 8) / 64 + 0.4)
+
+
+def static(inputs):
+    return -760e-9 + 2e-4 * (inputs - 100e-6) + 3e5 * (inputs - 100e-6) ** 2
+
+
+def padded(samples):
+    """64 samples after the 8 settling periods, and one more after them."""
+    return np.concatenate([np.zeros(8), samples, [0.0]])
+
+
+def slope_and_step_runs(folder, lag, settling, stretch=2, slip=0, staircase_miss=0.0):
+    """The THD bench's record and both staircases' with known lag and settling on the 64 samples.
+
+    The staircase's inputs are the sine's, shifted by slip samples and missing them by staircase_miss.
+    """
+    levels = np.roll(SINE, slip) + staircase_miss
+    record(folder / "thd.dat", SINE, SINE + static(SINE) + padded(lag) + padded(settling))
+    record(folder / "budget_staircase.dat", levels, levels + static(levels) + padded(settling))
+    record(folder / "budget_stretched.dat", levels, levels + static(levels), lengths=[stretch * PERIOD] * len(levels))
+    return {bench: folder for bench in budget.SLOPE_AND_STEP}
+
+
+@pytest.mark.parametrize("lag_size, settling_size", [(25e-9, 8e-9), (8e-9, 25e-9)])
+def test_lag_and_settling_from_the_sine_and_both_staircases(tmp_path, lag_size, settling_size):
+    # Unequal shares in both orders, with harmonics of different orders and signs
+    lag, settling = tone(2, lag_size) - tone(3, 0.3 * lag_size), -tone(3, settling_size) + 5e-9
+    (sine, staircase, stretched), found_lag, found_settling, stretch = budget.slope_and_step(slope_and_step_runs(tmp_path, lag, settling), VDD)
+    assert sine[0] == pytest.approx(SINE[8:72], abs=1e-12) and staircase[0] == pytest.approx(SINE[8:72], abs=1e-12)
+    assert found_lag == pytest.approx(lag, abs=1e-13)
+    assert found_settling == pytest.approx(settling, abs=1e-13)
+    assert stretch == pytest.approx(2.0, rel=1e-6)
+
+    # Each share's harmonics with their signs, and its figure against the fundamental
+    fundamental, _ = budget.phasors(sine[1])
+    for found, known in ((found_lag, lag), (found_settling, settling)):
+        assert budget.phasors(found)[1] == pytest.approx(budget.phasors(known)[1], abs=1e-12)
+        assert budget.dbc(budget.phasors(found)[1], fundamental) == pytest.approx(budget.dbc(budget.phasors(known)[1], budget.phasors(SINE[8:72])[0]), abs=0.01)
+    assert budget.dbc(budget.phasors(tone(2, 25e-9))[1], fundamental) == pytest.approx(-60, abs=0.05)
+
+
+def test_lag_and_settling_keep_a_staircase_that_misses_the_sine_by_its_input_node():
+    lag, settling = tone(2, 20e-9), tone(3, 10e-9)
+    inputs = SINE[8:72]
+    near = inputs + 0.4e-6 * np.cos(2 * np.pi * 7 * np.arange(64) / 64)
+    found_lag, found_settling = budget.lag_and_settling(
+        (inputs, inputs + static(inputs) + lag + settling), (near, near + static(inputs) + settling), (near, near + static(inputs)))
+    assert found_lag == pytest.approx(lag, abs=1e-15) and found_settling == pytest.approx(settling, abs=1e-15)
+
+
+@pytest.mark.parametrize(
+    "change, says",
+    [
+        ({"slip": 1}, "staircase's inputs miss the THD bench's"),
+        ({"staircase_miss": 1.1e-6}, "staircase's inputs miss the THD bench's"),
+        ({"stretch": 1}, "sampling period is 1 times"),
+    ],
+)
+def test_a_staircase_that_does_not_line_up_fails(tmp_path, change, says):
+    folders = slope_and_step_runs(tmp_path, tone(2, 20e-9), tone(3, 10e-9), **change)
+    with pytest.raises(MeasurementError, match=says):
+        budget.slope_and_step(folders, VDD)
+
+
+def test_a_stretched_staircase_off_the_staircase_fails():
+    inputs = SINE[8:72]
+    with pytest.raises(MeasurementError, match="stretched staircase's inputs miss the staircase's"):
+        budget.lag_and_settling((inputs, inputs), (inputs, inputs), (inputs + 0.2e-6, inputs))
+    with pytest.raises(MeasurementError, match="stretched staircase record holds 63"):
+        budget.lag_and_settling((inputs, inputs), (inputs, inputs), (inputs[:63], inputs[:63]))
+
+
+@pytest.mark.parametrize("missing", budget.SLOPE_AND_STEP)
+def test_a_missing_record_fails(tmp_path, missing):
+    folders = slope_and_step_runs(tmp_path, tone(2, 20e-9), tone(3, 10e-9))
+    (tmp_path / f"{missing}.dat").unlink()
+    with pytest.raises(MeasurementError, match=f"{missing}.dat is missing"):
+        budget.slope_and_step(folders, VDD)
+
+
+def test_a_short_staircase_fails(tmp_path):
+    folders = slope_and_step_runs(tmp_path, tone(2, 20e-9), tone(3, 10e-9))
+    record(tmp_path / "budget_staircase.dat", SINE[:70], SINE[:70])
+    with pytest.raises(MeasurementError, match="holds 62 held samples after 8 periods, not 64"):
+        budget.slope_and_step(folders, VDD)
+
+
+def staircase_source(deck):
+    """The staircase's source and its parameters from a budget deck, and its stretch."""
+    lines = [line for line in (ROOT / "benches" / deck).read_text().splitlines() if re.match(r"(\.param (nominal|stretch|period|lead)=|\.func |bsense )", line)]
+    stretch = float(re.search(r"(?m)^\.param stretch=(\S+)$", "\n".join(lines))[1])
+    return "\n".join(lines), stretch
+
+
+@pytest.mark.parametrize("deck", ["budget_staircase.sp", "budget_stretched.sp"])
+def test_staircase_decks_hold_the_thd_sine_where_that_bench_reads_it(ngspice, tmp_path, deck):
+    offset, amplitude, frequency = [float(value) for value in re.search(
+        r"(?m)^isense 0 sense sin\((\S+)u (\S+)u (\S+)\)$", (ROOT / "benches" / "thd.sp").read_text()).groups()]
+    source, stretch = staircase_source(deck)
+    lead = 13.5e-9  # where the THD bench reads its input at tt
+    period = stretch * 100e-9
+    # In period k: the level before the step, 10.5 ns before the next clk rise, and after it, 8.5 ns before
+    k = np.arange(1, 6)
+    before, after = (k + 1) * period - 10.5e-9, (k + 1) * period - 8.5e-9
+    measures = "\n".join(f"meas tran at_{name}_{n} find v(sense) at={time:.9g}" for name, times in (("before", before), ("after", after)) for n, time in zip(k, times))
+    log = ngspice(f"* staircase\n{source}\nrload sense 0 1\n.control\ntran 0.1n {7 * period:.6g} 0 0.2n\n{measures}\n.endc\n.end\n")
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(at_\w+)\s+=\s+(\S+)", log)}
+    sine = (offset + amplitude * np.sin(2 * np.pi * frequency * ((np.arange(8) + 0.5) * 100e-9 + lead))) * 1e-6
+    assert [found[f"at_before_{n}"] for n in k] == pytest.approx(sine[k], abs=1e-10)
+    assert [found[f"at_after_{n}"] for n in k] == pytest.approx(sine[k + 1], abs=1e-10)
+
+
+def test_both_staircase_decks_differ_only_in_their_stretch():
+    (nominal, one), (stretched, two) = staircase_source("budget_staircase.sp"), staircase_source("budget_stretched.sp")
+    assert (one, two) == (1.0, 2.0)
+    assert nominal.replace(".param stretch=1", "") == stretched.replace(".param stretch=2", "")
+
+
+def test_input_miss_through_a_cubic_static_curve():
+    # 1 uA more on every input through b (I - m)^3 adds 3 b (I - m)^2 uA, whose second harmonic is 1.5 b A^2 uA
+    levels = np.linspace(70e-6, 130e-6, 11)
+    curve = budget.Curve(levels, 1e7 * (levels - 100e-6) ** 3, "cubic")
+    zero = budget.Curve(levels, np.zeros(11), "zero")
+    curves = {"injection": curve, "conductance": zero, "coupling": zero, "read": zero}
+    inputs = SINE[8:72]
+    fundamental, _ = budget.phasors(inputs)
+    worst, harmonics = budget.input_miss(curves, inputs + 1e-6, inputs, fundamental)
+    assert worst == pytest.approx(1e-6)
+    assert harmonics == pytest.approx(1.5 * 1e7 * (25e-6) ** 2 * 1e-6, rel=0.01)
+    assert budget.input_miss(curves, inputs, inputs, fundamental) == (0.0, 0.0)
 
 
 # Distortion
@@ -228,13 +353,14 @@ def test_run_folder_conditions_and_commit(tmp_path):
 
 
 def result():
-    shares = {"coupling": -85.0, "injection": -70.0, "conductance": -120.0, "settling": -75.0, "noise": -55.0, "read": -80.0, "input": -90.0,
+    shares = {"coupling": -85.0, "injection": -70.0, "conductance": -120.0, "lag": -57.3, "settling": -75.0, "noise": -55.0, "read": -80.0, "input": -90.0,
               "sum": -68.0, "power_sum": -68.5, "with_noise": -54.8, "whole": -67.9, "remainder": -80.0}
     return {
         "corner": "tt", "vdd": 1.8, "temperatures": {bench: 27.0 for bench in budget.RUNS}, "commit": "abc1234",
-        "amplitude_a": 24.8e-6, "offset_input_a": 93.4e-6, "noise_rms_a": 60e-9,
+        "amplitude_a": 24.8e-6, "offset_input_a": 93.4e-6, "noise_rms_a": 60e-9, "stretch": 2.0,
+        "staircase_inputs": {"worst_a": 0.137e-6, "harmonics_a": 0.0421e-9},
         "distortion_dbc": shares, "harmonics_a": {name: 24.8e-6 * 10 ** (value / 20) for name, value in shares.items()},
-        "offset_a": {"coupling": 10e-9, "injection": 500e-9, "conductance": -0.2e-9, "settling": 3e-9, "noise": 0.0, "read": -117e-9, "sum": 385.8e-9, "whole": 390e-9, "remainder": 4e-9},
+        "offset_a": {"coupling": 10e-9, "injection": 500e-9, "conductance": -0.2e-9, "lag": 1.5e-9, "settling": 3e-9, "noise": 0.0, "read": -117e-9, "sum": 385.8e-9, "whole": 390e-9, "remainder": 4e-9},
         "function_a": {"mean": 380e-9, "predicted_mean": 370e-9, "worst": 950e-9, "predicted_worst": 600e-9},
         "levels": {key: [1e-6 * k for k in range(11)] for key in ("input_a", "injection_a", "coupling_a", "static_error_a", "conductance_a", "output_error_a", "coarse_step_v", "fine_step_v")},
     }
@@ -246,6 +372,8 @@ def test_document_names_its_generator_runs_and_figures():
     for bench in budget.RUNS:
         assert f"``{bench}``" in text
     assert "-67.9" in text and "385.8" in text and "-54.8" in text
+    assert "Lag, the THD bench against the staircase" in text and "-57.3" in text and "stretched 2 times" in text
+    assert "0.137 uA at most" in text and "0.0421 nA of harmonics" in text
     json.dumps(result())
 
 
@@ -261,9 +389,10 @@ def budget_runs(root, commits, corners=None):
 def test_the_budget_needs_every_run_from_one_commit_and_corner(tmp_path):
     with pytest.raises(MeasurementError, match="0 runs of budget_injection"):
         budget.budget(tmp_path)
-    budget_runs(tmp_path / "mixed", ["abc1234"] * 6 + ["def5678"])
+    runs = len(budget.RUNS)
+    budget_runs(tmp_path / "mixed", ["abc1234"] * (runs - 1) + ["def5678"])
     with pytest.raises(MeasurementError, match="different commits: abc1234, def5678"):
         budget.budget(tmp_path / "mixed")
-    budget_runs(tmp_path / "corners", ["abc1234"] * 7, ["tt"] * 6 + ["ss_cold"])
+    budget_runs(tmp_path / "corners", ["abc1234"] * runs, ["tt"] * (runs - 1) + ["ss_cold"])
     with pytest.raises(MeasurementError, match="not all at one corner"):
         budget.budget(tmp_path / "corners")
