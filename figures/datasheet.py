@@ -521,7 +521,7 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
         f"The error budget at {budget_corner} (``doc/budget.rst``, ``make budget`` at commit {budget_commit}) splits the whole cell's distortion and offset.",
         "",
     ]
-    names = [("injection", "Injection"), ("conductance", "Output conductance"), ("settling", "Settling"), ("noise", "Noise, an estimate"),
+    names = [("injection", "Injection"), ("conductance", "Output conductance"), ("lag", "Lag at the sampling instant"), ("settling", "Settling"), ("noise", "Noise, an estimate"),
              ("coupling", "Hold coupling"), ("read", "Read path"), ("sum", "Sum"), ("whole", "Whole cell")]
     lines += table(["Share", "THD (dBc)", "Offset (nA)"],
                    [[label, number(budget_thd.get(name)), number(budget_offset.get(name) * 1e9 if name in budget_offset else None)] for name, label in names],

@@ -242,7 +242,7 @@ def test_the_datasheet_from_synthetic_runs(tmp_path):
         whole_run(tmp_path / "signoff", name, configuration)
     write_model(tmp_path / "model")
     budget_record = tmp_path / "budget.json"
-    budget_record.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "distortion_dbc": {"injection": -70.0, "sum": -64.0, "whole": -63.9},
+    budget_record.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "distortion_dbc": {"injection": -70.0, "lag": -58.3, "sum": -64.0, "whole": -63.9},
                                          "offset_a": {"injection": -1.7e-6, "sum": -0.75e-6, "whole": -0.74e-6}}))
     out = tmp_path / "doc" / "datasheet.rst"
     out.parent.mkdir()
@@ -260,6 +260,7 @@ def test_the_datasheet_from_synthetic_runs(tmp_path):
     for picture in datasheet.pictures_named(out).values():
         assert picture.is_file() and picture.stat().st_size > 1000
     assert "-63.9" in text and "-740" in text and "15,328 um²" in text
+    assert "Lag at the sampling instant" in text and "-58.3" in text
     assert "One record of 64 held samples at 125 C also carries the noise row's 10 nA rms at tt" in text
     assert "each applied on phase 2" in text
     assert "THD at tt reads 10 dBc at 1.094 MHz and -72.8 dBc at 156.25 kHz" in text
