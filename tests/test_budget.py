@@ -258,8 +258,9 @@ def staircase_source(deck):
 
 @pytest.mark.parametrize("deck", ["budget_staircase.sp", "budget_stretched.sp"])
 def test_staircase_decks_hold_the_thd_sine_where_that_bench_reads_it(ngspice, tmp_path, deck):
-    offset, amplitude, frequency = [float(value) for value in re.search(
-        r"(?m)^isense 0 sense sin\((\S+)u (\S+)u (\S+)\)$", (ROOT / "benches" / "thd.sp").read_text()).groups()]
+    thd = (ROOT / "benches" / "thd.sp").read_text()
+    offset, amplitude = [float(value) for value in re.search(r"(?m)^isense 0 sense sin\((\S+)u (\S+)u \{ftone\}\)$", thd).groups()]
+    frequency = float(re.search(r"(?m)^\.param ftone=(\S+)$", thd)[1])
     source, stretch = staircase_source(deck)
     lead = 13.5e-9  # where the THD bench reads its input at tt
     period = stretch * 100e-9
