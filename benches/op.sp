@@ -15,8 +15,8 @@ ejcopy jcopy 0 xdut.xcore.aj 0 1
 
 * Overdrive of Sc and Sf while they close the memory loops. A bench copy of each switch, gate on its
 * phase and both ends held at sum, gives Vgs - Vth with the body effect that the switch sees.
-xsccopy swcopy xdut.p1c swcopy 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsfcopy swcopy xdut.p1 swcopy 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsccopy swcopy xdut.p1c swcopy 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsfcopy swcopy xdut.p1 swcopy 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 eswcopy swcopy 0 xdut.xcore.sum 0 1
 
 * Phase 1 is read just before p1c falls (0.449 us), phase 2 just before p2 falls (0.408 us)

@@ -53,7 +53,7 @@ xccout vcout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the out
 * Read filter
 * With the load's diode, this is the one pole after the output device and its cascode, whose own noise
 * no gate filter reaches. More costs settling at ss_hot, where the diode at 50 uA is slowest.
-xcout out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF; at 2.2 pF the read's residue, which grows with the step from the keep-alive level, took the injection ratio at ss_hot to 4.75
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.2 pF, the read path's last pole with the load's diode; it takes 5 nA off the read noise at ff_hot, which the faster fine loop spends
 
 * Keep-alive
 xmka1 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies of the vbn master, 100 uA

@@ -29,10 +29,11 @@ DEVICES = [
     ("xmc1", "nfet_lvt", "drain", "gc", "vss", 7.6, 1.5, 2),
     ("xmc2", "nfet_lvt", "drain", "gc", "vss", 7.6, 1.5, 2),
     ("xmc3", "nfet_lvt", "drain", "gc", "vss", 7.6, 1.5, 2),
-    ("xmc4", "nfet_lvt", "drain", "gc", "vss", 7.6, 1.5, 2),
     ("xmf", "nfet_lvt", "drain", "gf", "vss", 7.6, 1.5, 2),
-    ("xsc", "nfet", "gc", "p1c", "sum", 2, 0.15, 1),
-    ("xsf", "nfet", "gf", "p1", "sum", 2, 0.15, 1),
+    ("xmf2", "nfet_lvt", "drain", "gf", "vss", 7.6, 1.5, 2),
+    ("xsc", "nfet", "gc", "p1c", "sum", 1, 0.5, 1),
+    ("xsf", "nfet", "gf", "p1", "sum", 4, 0.5, 2),
+    ("xsfd", "nfet", "gf", "p2d", "gf", 2, 0.5, 1),
     ("xsin", "nfet", "in", "p2b", "sum", 16, 0.15, 2),
     ("xsdump", "nfet", "in", "p2d", "dump", 16, 0.15, 2),
     ("xmdump", "nfet_lvt", "dump", "dump", "vss", 7.6, 1.5, 2),
@@ -61,11 +62,11 @@ BANK_TOP, BANK_BOTTOM, BANK_COLUMNS = "vbp", "vdd", 3
 # all fingers of each or a share ("xmc1", 0.5) of them; "dummy" is one shorted finger on the body's supply.
 # The dump switch stands farthest from the held switches, and the dump diodes a row away from the memory (see MOVING).
 ROWS = [
-    ("nfet", "vss", [["xsdump"], ["xsin", "xsout"], ["xsc", "xsf"]]),
+    ("nfet", "vss", [["xsdump"], ["xsin", "xsout"], ["xsc"], ["xsfd", "xsf"]]),
     ("nfet", "vss", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn"], ["xmnref"], ["xmjfb"]]),
     ("nfet_lvt", "vss", [
-        ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmc4", 0.5),
-         ("xmc4", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"],
+        ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmf2", 0.5),
+         ("xmf2", 0.5), ("xmc3", 0.5), ("xmf", 0.5), ("xmc2", 0.5), ("xmc1", 0.5), "dummy"],
         ["xmr"], ["xmcas"]]),
     ("pfet", "aj", [["xmjc"]]),
     ("nfet_lvt", "vss", [["xmdump", "xmdump2", "xmdump3", "xmdump4"]]),
@@ -103,7 +104,7 @@ TAP_HEIGHT = 0.41
 MIM_GAP = 2.0
 LANDING = 0.5      # met3 under a held riser's via3, at the minimum area
 SHEET_GAP = 0.4    # the vss sheet is wide metal
-LIGHT = ("xsc", "xsf")   # switches contacted at one end
+LIGHT = ("xsc", "xsf", "xsfd")   # switches contacted at one end
 CONTACT_END = 0.7
 
 layout = db.Layout()
