@@ -33,7 +33,7 @@ DEVICES = [
     ("xmf2", "nfet_lvt", "drain", "gf", "vss", 7.6, 1.5, 2),
     ("xsc", "nfet", "gc", "p1c", "sum", 1, 0.5, 1),
     ("xsf", "nfet", "gf", "p1", "sum", 4, 0.5, 2),
-    ("xsfd", "nfet", "gf", "p2d", "gf", 2, 0.5, 1),
+    ("xsfd", "nfet", "gf", "p2d", "gf", 2.25, 0.5, 1),
     ("xsin", "nfet", "in", "p2b", "sum", 16, 0.15, 2),
     ("xsdump", "nfet", "in", "p2d", "dump", 16, 0.15, 2),
     ("xmdump", "nfet_lvt", "dump", "dump", "vss", 7.6, 1.5, 2),
@@ -50,7 +50,7 @@ DEVICES = [
 # MIMs: name, top plate, bottom plate, W, L
 CAPACITORS = [
     ("xcjc", "vcb", "vss", 13, 13),
-    ("xcf", "gf", "vss", 22.4, 22.4),
+    ("xcf", "gf", "vss", 21.25, 21.25),
     ("xccomp", "vcg", "vss", 3, 3),
 ]
 
@@ -62,7 +62,7 @@ BANK_TOP, BANK_BOTTOM, BANK_COLUMNS = "vbp", "vdd", 3
 # all fingers of each or a share ("xmc1", 0.5) of them; "dummy" is one shorted finger on the body's supply.
 # The dump switch stands farthest from the held switches, and the dump diodes a row away from the memory (see MOVING).
 ROWS = [
-    ("nfet", "vss", [["xsdump"], ["xsin", "xsout"], ["xsc"], ["xsfd", "xsf"]]),
+    ("nfet", "vss", [["xsdump"], ["xsin", "xsout"], ["xsc"], ["xsfd"], ["xsf"]]),
     ("nfet", "vss", [["xmamp"], ["xmjf"], ["xmja"], ["xmref", "xmpn"], ["xmnref"], ["xmjfb"]]),
     ("nfet_lvt", "vss", [
         ["dummy", ("xmc1", 0.5), ("xmc2", 0.5), ("xmf", 0.5), ("xmc3", 0.5), ("xmf2", 0.5),
