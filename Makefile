@@ -22,7 +22,7 @@ sim: $(PYTHON) gds
 
 # Every bench at every corner, one bench at a time, and the operating-point table
 corners: $(PYTHON) gds
-	status=0; for bench in op clkgen function settling thd injection noise stability; do \
+	status=0; for bench in op clkgen function settling thd injection noise stability feedthrough aperture; do \
 	  signoff sim signoff/pacsi.toml $$bench || status=1; \
 	done; \
 	$(PYTHON) -m figures.op_table build/signoff/pacsi.sim.op/spec/op "make corners at commit $$(git rev-parse --short HEAD)" doc/operating_points.rst; \
@@ -35,7 +35,7 @@ mismatch: $(PYTHON) gds
 # As in the budget, a missed row still leaves its records, so the run's exit code is printed, not obeyed.
 CROSSING_DIR := build/crossings
 CROSSINGS := ss_cold_low_passives ss_hot_low_passives ff_hot_high_passives ff_cold
-CROSSING_BENCHES := op clkgen function settling thd injection noise stability feedthrough
+CROSSING_BENCHES := op clkgen function settling thd injection noise stability feedthrough aperture
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(bench)_$(corner).commit))
 
 crossings: $(PYTHON) gds

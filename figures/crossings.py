@@ -10,7 +10,7 @@ from figures.datasheet import VALUE_COLUMNS, configuration
 
 GENERATOR = "figures/crossings.py"
 CROSSINGS_FILE = "runs/crossings.toml"
-BENCHES = ("op", "clkgen", "function", "settling", "thd", "injection", "noise", "stability", "feedthrough")
+BENCHES = ("op", "clkgen", "function", "settling", "thd", "injection", "noise", "stability", "feedthrough", "aperture")
 PASSIVES = {"low": "low resistors and capacitors", "high": "high resistors and capacitors"}
 
 

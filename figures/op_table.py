@@ -18,6 +18,8 @@ ROWS = [
     ("in_p2", "``in`` on the dump diode"),
     ("switch_drive_p1", "switch gate drive on ``sum``, vdd - sum"),
     ("switch_drive_p2", "switch gate drive on ``hold``, vdd - hold"),
+    ("sc_overdrive", "Sc's overdrive while sampling, Vgs - Vth"),
+    ("sf_overdrive", "Sf's overdrive while sampling, Vgs - Vth"),
     ("aj", "J drain ``aj``"),
     ("j_margin", "J's saturation margin, vdd - aj - abs(Vdsat)"),
     ("vcb", "J cascode gate ``vcb``"),
