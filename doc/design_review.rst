@@ -275,3 +275,53 @@ A review of commit 7c932c5, by one reviewer who had no part in the design and wo
      - minor
      - coarse_phase is judged by the typical function row, and fine_capacitor by the model's injection row from a fit-only bench. The injection bench and the model's staircase take two periods a level.
      - the CI wall time in the README
+
+The faster fine loop
+--------------------
+
+A reviewer who had no part in the design read the specification, the plan, every cell, bench and document of commit 68dbd7c and worked by reading and hand calculation. Findings 38 and 39 were then measured with copies of the THD bench and of the op bench, and findings 40 to 44 were checked by reading the decks. The figures of the fixes come from ``signoff sim`` hand runs of single benches on the circuit of commit cf45229, with the core drawn and extracted, and ``runs/speed_attempts.md`` holds every attempt on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - THD at tt read -56.1 dBc at 1.094 MHz and -72.8 dBc at 156.25 kHz with the same amplitude. The held value lags the input by about the fine loop's time constant, which had doubled to about 6 ns with the noise redesign, and the lag falls as the memory's current rises, so a sine's lag carries harmonics in proportion to its slope. The budget booked this as settling, since its deck stretched the clock and the sine together.
+     - serious
+     - The fine memory takes two of the five finger groups, C_gf is 0.9 pF, and a dummy of 2.25/0.5 on ``gf``, driven by p2d, takes back Sf's charge, so the injection ratio holds with the smaller capacitor. The lag at tt is 2.89 ns at most and changes by 0.43 ns from 75 to 125 uA, and THD at tt reads -59.07 dBc. The budget measures the lag apart from settling with a staircase of the THD bench's levels at the nominal clock and stretched twofold.
+     - thd at every corner, thd_156khz at tt, aperture_delay and aperture_change at every corner, ``doc/budget.rst``
+   * - 39
+     - At ss_cold with 150 uA of input Sf and Sc kept 49 mV of overdrive (R_on of Sf 3.5 kOhm), against the 0.1 V of the headroom budget. The row on ``sum`` passed, because the body effect raises the switches' threshold to 0.93 V, and the op bench printed only vdd - ``sum``.
+     - serious
+     - The op bench reads each switch's Vgs - Vth from a bench copy whose gate is on the switch's phase and whose ends sit at ``sum``. Sc and Sf are 0.5 um long, where the threshold is 70 mV under that at 0.15 um, so the least overdrive is 0.117 V, with ``sum`` unchanged.
+     - switch_overdrive at every corner, settling and injection at ss_cold
+   * - 40
+     - The settling bench's step down landed on phase 2 of the stretched period, about 113 ns before the reference of the step up was read, so hold feedthrough landed on that reference.
+     - minor
+     - The level of the step up is held for one more period at the bench clock, so no input change lies between a step's sample and the read of its reference, and the post checks this against the source's own current in the record.
+     - settling at every corner
+   * - 41
+     - The failure note on the fine loop's slower time constant at ss_cold and 180 uA named the fixture's sense mirror near its headroom, but the fixture is a Norton source with no compliance.
+     - minor
+     - The note gives the cause of finding 39, the switches' lost overdrive at the top of the range, and its fix.
+     - design failure notes
+   * - 42
+     - Power was averaged from 2 to 5 us while the sine starts at 1.6 us with a 3.2 us period, so part of its upper half was left out.
+     - minor
+     - The window runs from 1.6 to 4.8 us, one whole input cycle.
+     - power at tt
+   * - 43
+     - The feedthrough bench stepped the input by 50 uA from mid-scale and called it a full span, while the span is 100 uA.
+     - minor
+     - The input steps from 50 to 150 uA and from 150 to 50 uA, each against a flat run at its starting level, and the post refuses a step short of the span.
+     - hold_feedthrough at every corner
+   * - 44
+     - ngspice's wrdata printed time to 11 digits, so a record with steps closer than that near a breakpoint repeated a time, the reader rightly refused it, and a row read "not measured" for a sound circuit.
+     - minor
+     - Every deck sets numdgt to 15 before its wrdata, which prints 16 digits. The reader stays strict.
+     - every bench that writes a record

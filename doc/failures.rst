@@ -149,11 +149,11 @@ Each entry gives what failed while the first cut was built, its cause and its fi
      - The read from the keep-alive level leaves a residue that grows with the step, and both copies of the injection bench carry it, so it counts against the two-step cell's spread.
      - 1.8 pF on ``out`` and the fine capacitor at 1.0 pF, which takes a smaller step from Sf. The ratio is 6.92 at ss_hot and 5.82 at ss_cold in hand runs.
    * - The fine memory's fitted time constant at ss_cold is 10.9 ns at 180 uA against 6.6 ns at 130 uA (commit 3c7707f), where it should fall with current
-     - Not found. The core of J = 100 uA showed the same rise at the top of the range at ss_cold (4.7 against 3.3 ns). One candidate is the sense mirror of the fixture near its headroom there, since ``in`` sits at 0.718 V at 150 uA.
-     - None yet. The injection and function rows at ss_cold hold, and the crossings cover ss at -40 C with low passives.
-   * - THD at tt fell from -64.0 to -56.1 dBc between the CI runs of commits b832fdc and 445629b, so the THD stretch row of -58 dBc is missed
-     - The error budget at tt (``make budget`` on the circuit of commit 3c7707f) puts the largest share in settling, -61.0 dBc, then the input node, -67.7 dBc, while injection, hold coupling and the read path each stay under -84 dBc. Settling at 10 MS/s now waits on the fine loop at the top of the range and on the read from the keep-alive level, and both residues follow the input.
-     - None yet. The binding row of -50 dBc holds with about 6 dB to spare at every corner and crossing.
+     - At the top of the range ``sum`` is highest, and Sf and Sc, 2/0.15 with their sources on ``sum``, kept only 49 mV of overdrive at ss_cold and 150 uA, with R_on of Sf at 3.5 kOhm, because the body effect raises their threshold to 0.93 V. The row on ``sum`` did not show it.
+     - Sc and Sf are 0.5 um long, where the threshold is 70 mV lower, and the op bench reads each switch's overdrive from a bench copy of it, with a row at 0.1 V at every corner. The least overdrive is 0.117 V in a hand run of the op bench at ss_cold on the circuit of commit cf45229.
+   * - THD at tt fell from -64.0 to -56.1 dBc between the CI runs of commits b832fdc and 445629b, so the THD stretch row of -58 dBc was missed
+     - The noise redesign doubled the fine loop's time constant. The held value lags the input by about that much, and the lag falls as the memory's current rises, so a sine's lag carries harmonics. The error budget then stretched the clock and the sine together and booked the lag as settling. Split apart at tt on the circuit of commit 68dbd7c, the lag gives -58.3 dBc and settling -86.5 dBc.
+     - The fine memory takes two of five finger groups with 0.9 pF on ``gf`` and a dummy on ``gf``, and 2.2 pF on ``out`` pays for the extra sampled noise from the read part. THD at tt reads -59.07 dBc in a hand run on the circuit of commit cf45229. The attempts are in ``runs/speed_attempts.md``.
    * - On the extracted core a full-span input change on phase 2 moved the held current by about 80 nA at tt (commit 7c932c5), where the schematic shows well under 1 nA
      - Extraction coupled ``in`` and ``dump``, which follow the input while the value is held, to ``gc`` across one island gap in the switch row and between neighbouring rows, and 0.14 fF of that moved the held current by 50 nA.
      - The dump switch stands farthest from the held switches, the dump diodes a row away from the memory, and the tracks of ``in`` and ``dump`` farthest from the held tracks in each channel. The layout script asserts the separation. The shift is 2.6 to 5.0 nA at the four corners in the CI run of commit 445629b.
@@ -166,3 +166,15 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - CI took 1146 to 1556 s on a clean clone of the circuit of commit 3c7707f, over the 20 minutes of the budget in two of three runs
      - The model bench ran the transistors' THD deck whole, about 320 s at tt, and signoff starts it after the offset samples, once a THD run has ended, so it ended last. ``make sim`` and the unit tests ran one after the other before the sign-off runs.
      - The model bench runs the deck in four parts side by side, each with its sine advanced to its first sample, which gives the whole run's held samples within 0.05 nA. ``make sim`` runs beside ``make test``, and the unit tests beside the sign-off runs. CI took 759 s at commit 32461ee.
+   * - The aperture bench refused its record at ss_cold, since ``i(vin)`` was no straight ramp before p1c fell (commit 1d5e462)
+     - After phase 1 starts, the input still rings for about 16 ns at ss_cold and more at the top of the range, so a line fitted to the 10 ns before p1c falls bends by 25 to 67 nA. A steeper triangle made the bend grow with it.
+     - The input is read as every bench reads it, 1 ns before p1 starts to fall, and its slope comes from the inputs of the neighbouring samples, a period apart, so the edges' kicks, which repeat each period at nearly the same level, fall out of both the slope and the rising-minus-falling difference.
+   * - The model bench could not read the THD bench once its tone became a parameter
+     - ``benches/model.py`` took the sine's frequency as a literal number from ``benches/thd.sp``.
+     - It reads the deck's ``ftone`` parameter where the sine names it, and its unit test follows the deck.
+   * - Settling at ss_hot read 283.8 nA and the injection ratio 3.38 at ss_hot in attempt 2 of the speed record
+     - The boost amplifier at half its fingers and current slowed the cascode after a step, and 2.6 pF on ``out`` left a larger residue of the read from the keep-alive level, which counts against the two-step cell's spread.
+     - Not kept. The boost amplifier keeps its 24 fingers at 1 uA, and ``out`` carries 2.2 pF.
+   * - Held minus input read 2.07 uA at tt with a dummy of 2.5/0.5 on ``gf`` (attempt 3 of the speed record)
+     - The dummy took back more charge than Sf left on ``gf``, which moved the mean held error by +0.6 uA, on top of the start-up tail of the first held sample.
+     - The dummy is 2.25/0.5. The held error reads 1.77 uA at tt in a hand run on the circuit of commit cf45229, and a 1.5 um dummy, which under-cancels, left the injection ratio at ss_cold at 4.26.
