@@ -336,6 +336,8 @@ def test_run_folder_conditions_and_commit(tmp_path):
     folder = tmp_path / "thd" / "spec" / "thd" / "tt"
     folder.mkdir(parents=True)
     assert budget.run_folder(tmp_path, "thd") == folder
+    (tmp_path / "thd" / "spec" / "thd" / "tt_ftone_156250.0").mkdir()
+    assert budget.run_folder(tmp_path, "thd") == folder
     (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param vdd=1.8\n")
     assert budget.conditions(folder) == ("tt", 1.8, 27.0)
     (folder / "run.sp").write_text("* a deck\n")
