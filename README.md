@@ -1,6 +1,8 @@
 # pacsi
 
-pacsi is a current-mode track-and-hold for the inductor-current sense path of a multiphase buck controller, on SKY130. It samples the sensed phase current (100 uA plus or minus 50 uA from the sense mirror) at 10 MS/s and holds it for a current-sharing comparator and a telemetry converter. The cell is a second-generation switched-current memory with two-step clock-feedthrough compensation. Its memory is split into a coarse and a fine nfet_01v8_lvt that sample in parallel. The coarse switch opens first, at the fall of p1c, and the fine transistor, still diode-connected, absorbs the coarse switch's error before p1 falls about 13 ns later. On phase 2 the held current leaves through a regulated-cascode PMOS mirror into the comparator.
+pacsi is a current-mode track-and-hold for the inductor-current sense path of a multiphase buck controller, on SKY130. It samples the sensed phase current (100 uA plus or minus 50 uA from the sense mirror) at 10 MS/s and holds it for a current-sharing comparator and a telemetry converter. The cell is a second-generation switched-current memory with two-step clock-feedthrough compensation. Its memory is split into a coarse and a fine nfet_01v8_lvt that sample in parallel, three and two fifths of it. The coarse switch opens first, at the fall of p1c, and the fine transistor, still diode-connected, absorbs the coarse switch's error before p1 falls about 13 ns later. A dummy switch on the fine gate, driven by p2d, takes back the fine switch's charge. On phase 2 the held current leaves through a regulated-cascode PMOS mirror into the comparator.
+
+The held value lags the input at the sampling instant by the fine loop's time constant, about 2.2 ns at tt and mid-scale, and that lag changes with the memory's current, so speed is what sets the distortion. The datasheet gives it as aperture delay, and `runs/speed_attempts.md` records how it was brought down from about 4.3 ns with the noise row kept.
 
 The cell uses only the specification's devices. Every transistor is an nfet_01v8 or a pfet_01v8, except the memory, its cascode and the replicas of a memory finger (the `vref` replica and the dump diodes), which are nfet_01v8_lvt, and every capacitor is a cap_mim_m3_1. A unit test reads every cell and fails on any other model.
 
@@ -10,7 +12,7 @@ The cell uses only the specification's devices. Every transistor is an nfet_01v8
           vbn vbp vref ───────────────────► regulated input at vref, │
                      ▼                      regulated-cascode output ├─► out ─► diode + 0.5 pF
   in ─► S_in (p2b) ─► sum ◄── S_out (p2) ──► hold    keep-alive (p2b)│
-  └► S_dump (p2d) ─► dump diode    Sc (p1c) ─► gc, Sf (p1) ─► gf + MIM
+  └► S_dump (p2d) ─► dump diode    Sc (p1c) ─► gc, Sf (p1) ─► gf + MIM + dummy (p2d)
                      ▼ pacsi_boost: lvt cascode, gate vcg from a common-source amplifier
                      ▼ drain
                coarse Mc, fine Mf (nfet_01v8_lvt) ─► vss
@@ -19,40 +21,46 @@ The cell uses only the specification's devices. Every transistor is an nfet_01v8
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit 32461ee on a clean clone, whose circuit is that of commit 3c7707f, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt.
+Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit ae83fbd on a clean clone, whose circuit is that of commit cf45229, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| Held minus input, full-range sine, typical | 2 uA | 1.08 uA | tt | extracted core | met |
-| Held minus input, full-range sine | 2 uA | 1.38 uA | ff_hot | extracted core | met |
-| Power, full-range input | 1.3 mW | 1.250 mW | tt | extracted core | met, within 10 % |
-| Settling after a full-span step at 10 MS/s | 200 nA | 177 nA | ss_hot | extracted core | met |
-| Settling at ff_hot and 1.71 V | 200 nA | 154 nA | ff_hot | extracted core | met |
-| THD, +/-25 uA at 1.094 MHz | -50 dBc | -56.1 dBc | tt | extracted core | met |
-| Injection ratio, one-step over two-step | 5 | 5.82 | ss_cold | extracted core | met |
-| Sampled output noise at 125 C, an estimate | 100 nA | 90.4 nA | ff_hot | extracted core | met |
+| Held minus input, full-range sine, typical | 2 uA | 1.77 uA | tt | extracted core | met |
+| Held minus input, full-range sine | 2 uA | 1.77 uA | tt | extracted core | met |
+| Power, full-range input | 1.3 mW | 1.268 mW | tt | extracted core | met, within 10 % |
+| Settling after a full-span step at 10 MS/s | 200 nA | 133 nA | ff_hot | extracted core | met |
+| Settling at ff_hot and 1.71 V | 200 nA | 136 nA | ff_hot | extracted core | met |
+| THD, +/-25 uA at 1.094 MHz | -50 dBc | -59.05 dBc | ss_hot | extracted core | met |
+| Injection ratio, one-step over two-step | 5 | 6.60 | ss_cold | extracted core | met |
+| Sampled output noise at 125 C, an estimate | 100 nA | 97.0 nA | ff_hot | extracted core | met, within 10 % |
 | Phase margin, gain boost | 60 deg | 67.6 deg | tt | extracted core | met |
 | Phase margin, gain boost, core alone | 60 deg | 67.6 deg | tt | extracted core | met |
 | Phase margin, bias regulated cascode | 45 deg | 65.2 deg | tt | extracted core | met |
 | Phase margin, output mirror loops | 45 deg | 58.2 deg | ff_hot | extracted core | met |
-| Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | -2.96 uA | tt | extracted core | met |
-| Epsilon, and at fast and cold and at 20 MS/s | 10 to 25 ns | 11.9 to 16.8 ns | ff_hot, ss_cold | generator schematic | met |
+| Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | 2.34 uA | tt | extracted core | met |
+| Epsilon, and at fast and cold and at 20 MS/s | 10 to 25 ns | 11.9 to 16.9 ns | ff_hot, ss_cold | generator schematic | met |
 | Headroom of `sum` at 150 uA | 0.75 V | 0.728 V | ss_cold | extracted core | met, within 10 % |
 | Cascode Vds at 50 uA | 0.1 V | 0.111 V | ss_cold | extracted core | met |
 | J's saturation margin (project row) | 0.05 V | 0.108 V | ss_cold | extracted core | met |
-| Hold feedthrough of a full-span step on phase 2 (project row) | 40 nA | 5.0 nA | ff_hot | extracted core | met |
-| Model THD against the transistors | 3 dB | 2.44 dB | tt | model | met, within 20 % |
-| Model injection error over the range (project row) | 2 uA | 1.02 uA | tt | model | met |
-| Settling at 20 MS/s (stretch) | 200 nA | 672 nA | tt | extracted core | missed, stretch |
-| THD at typical (stretch) | -58 dBc | -56.1 dBc | tt | extracted core | missed, stretch |
+| Overdrive of Sc and Sf, 50 and 150 uA (project row) | 0.1 V | 0.117 V | ss_cold | extracted core | met |
+| Hold feedthrough of a full-span step on phase 2 (project row) | 40 nA | 13.2 nA | ss_hot | extracted core | met |
+| Aperture delay, greatest lag over the range (project row) | 3 ns | 3.77 ns | ss_hot | extracted core | missed, pending |
+| Change of the lag from 75 to 125 uA (project row) | 0.5 ns | 0.508 ns | ss_hot | extracted core | missed, pending |
+| THD, +/-25 uA at 156.25 kHz (project row) | -50 dBc | -73.9 dBc | tt | extracted core | met |
+| Model THD against the transistors | 3 dB | 0.37 dB | tt | model | met |
+| Model injection error over the range (project row) | 2 uA | 0.31 uA | tt | model | met |
+| Settling at 20 MS/s (stretch) | 200 nA | 279 nA | tt | extracted core | missed, stretch |
+| THD at typical (stretch) | -58 dBc | -59.07 dBc | tt | extracted core | met, stretch |
 
-Both runs end SIGNOFF PASS, so the whole cell is signed off at the four corners. The three planted faults of pacsi (mirror_finger, coarse_phase and fine_capacitor) and the layout fault of pacsi_core are caught, and `signoff/pending` holds no row of either configuration. That CI run took 759 s on 8 cores. Its spec check took 604 s and its faults 134 s, and `make sim` and the unit tests ran beside them. A CI run of commit 11f29c9, which changed only how the model bench's code is shared, gave the same figures in 963 s, its spec check taking 801 s on a slower host. The CI run of commit 445629b gave the same figures on the same circuit in 1146 s, and two later runs of it took 1556 and 1281 s, with the same benches up to 57 % slower on the host. In those runs the model bench ran the transistors' THD deck whole, and it was the last run to end. It now runs that deck in four parts side by side, whose held samples match the whole run's within 0.05 nA (`runs/model_thd_parts.md`). Three rows lie within 10 % of their limits, power at tt, the headroom of `sum` at ss_cold and, nearly, the injection ratio at ss_cold (16 %). The THD at tt fell from -64.0 to -56.1 dBc with this design, and the error budget puts most of it in settling, so the THD stretch row is now missed. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure and its plots, and `doc/budget.rst` splits the distortion and the offset at typical. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
+pacsi_core ends SIGNOFF PASS. pacsi ends SIGNOFF OPEN, because three items of its pending list fail as listed: the aperture delay and its change at ss_hot, and the planted fault fine_capacitor, which is no longer caught. Every row of the specification is met at the four corners. The aperture rows, 2.86 to 2.89 ns and 0.39 to 0.43 ns at the other three corners, miss at ss_hot alone, where g_mf is lowest. With the dummy on the fine gate taking back most of Sf's charge, the fine gate without its capacitor moves the model's injection error only to 1.88 uA, under its 2 uA row, so that fault stays in as a listed miss and the new fault dummy_phase, the dummy driven by p1, moves it to 5.69 uA. The other planted faults (mirror_finger, coarse_phase) and the layout fault of pacsi_core are caught. That CI run took 1056 s on 8 cores. Its spec check took 905 s and its faults 127 s, and `make sim` and the unit tests ran beside them.
 
-The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing on the circuit of commit 3c7707f. Every binding row is met there except power at ff, 125 C and 1.89 V with high passives, 1.354 mW. The specification states power at typical only, so this is no row of it, and we made no project row of it. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 3c7707f.
+The fine loop now carries two fifths of the memory on 0.9 pF, its switches are 0.5 um long, and 2.2 pF on `out` pays for the faster loop's sampled noise from the read part. Against the circuit of commit 68dbd7c the lag at tt fell from 5.2 to 2.9 ns, THD at tt rose from -56.1 to -59.1 dBc, settling at its worst corner fell from 177 to 133 nA, the injection ratio at ss_cold rose from 5.82 to 6.60, and Sf's overdrive at ss_cold from 0.049 to 0.117 V. The noise row moved from 90.4 to 97.0 nA, within 10 % of its limit, and power at tt from 1.2604 to 1.2675 mW read over the same whole cycle, 7 uW more. Three rows lie within 10 % of their limits: power at tt, noise at ff_hot and the headroom of `sum` at ss_cold. `runs/speed_attempts.md` gives the four attempts and what bounds a shorter lag. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure, the aperture delay, the read window and its plots, and `doc/budget.rst` splits the distortion and the offset at typical, where the lag gives -61.7 dBc and settling -90.3 dBc. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
+
+The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing on the circuit of commit cf45229. Every binding row is met there. Power reads 1.373 mW at ff, 125 C and 1.89 V with high passives and 1.318 mW at ff, -40 C and 1.89 V, and the aperture delay 3.09 ns at ss, 125 C with low passives and 3.54 ns at ff, 125 C with high passives. The specification states power at typical only, so those are no rows of it, and we made no project row of them. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 8293b40.
 
 ## The drawn core
 
-`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 124.0 um, and signoff gives its area as 15,490 um² in the CI run of commit 32461ee. Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, with the `vref` replica beside them. The dump switch stands farthest from the held switches, and the dump diodes stand a row away from the memory, so that the input, which moves while the value is held, couples to no held gate. The three J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
+`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 124.0 um, and signoff gives its area as 15,490 um² in the CI run of commit ae83fbd. Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, the two fine groups at the centre, with the `vref` replica beside them. The fine switch's dummy stands in an island of its own between Sc and Sf. The dump switch stands farthest from the held switches, and the dump diodes stand a row away from the memory, so that the input, which moves while the value is held, couples to no held gate. The three J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
 
 ![pacsi_core](doc/core_layout.png)
 
@@ -79,9 +87,9 @@ The specification asks for no synthesisable logic, because the phase generator i
 | `tests/` | unit tests of the measurements on synthetic records, and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `layout/` | the klayout.db script that draws pacsi_core, and the script of its picture |
-| `runs/` | the noise row's recorded attempts, the crossings configuration run by hand outside CI, and the model's records |
+| `runs/` | the recorded attempts of the noise row and of the speed, the crossings configuration run by hand outside CI, and the model's records |
 | `doc/` | the datasheet, the error budget, the design review, the crossings, the operating points, the design failures and the core's picture |
 
 ## Open work
 
-`signoff/pending`, which CI prints, holds three rows of the project's own, the two stretch rows that are missed and one on the plan. The plan, which is not a file of this project, still gives J = 100 uA and the output mirror's earlier operating point. The noise row met with the cell's bias lowered to J = 30 uA and the output mirror's gate drive redesigned, and `runs/noise_attempts.md` records attempts 1 to 14 and the floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` and the model's records under `runs/model/` were made from the circuit of commit 3c7707f, in a working tree whose uncommitted changes were to documents only, which their files mark as 3c7707f-dirty. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
+`signoff/pending`, which CI prints, holds the two aperture rows of the project's own, missed at ss_hot, the fault fine_capacitor as a listed miss, and the stretch row of settling at 20 MS/s. A shorter lag at ss_hot costs sampled noise, which the noise row, at 97.0 nA, no longer has room for, so it waits for a quieter read path. `runs/noise_attempts.md` records the noise row's attempts 1 to 14 and its floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` comes from runs at commit 4cb10c4 and the model's records under `runs/model/` from a run stamped c4b3be2-dirty, whose only uncommitted change was the core's picture, both on the circuit of commit cf45229. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
