@@ -75,6 +75,14 @@ def settled_pairs(wave, vdd, skip):
     return instants[settled], inputs[settled], held[settled]
 
 
+def settled_samples(wave, vdd, skip):
+    """pairs() with each sample's read instant and the start of its p1 edge, for the samples later than the first skip clk periods."""
+    instants, inputs, held = pairs(wave, vdd)
+    _, reads, edge_starts = sample_times(wave, vdd)
+    settled = after_periods(wave, vdd, instants, skip)
+    return instants[settled], inputs[settled], held[settled], reads[settled], edge_starts[settled]
+
+
 def periods(wave, vdd, instants, clk="v(clk)"):
     """Length of the clk period around each sample instant, from the rise before to the rise after."""
     rises = crossings(wave["time"], wave[clk], vdd / 2, rising=True)

@@ -4,7 +4,7 @@ import numpy as np
 
 from figures import post
 from figures.aperture import aperture_delay, lag, ramp_at_instants, read_settling, shared_levels, sides
-from figures.held import INPUT_LEAD, after_periods, errors, pairs, sample_times
+from figures.held import INPUT_LEAD, errors, settled_samples
 from figures.waves import read
 
 SETTLE_PERIODS = 8
@@ -18,12 +18,9 @@ CHANGE_LEVELS = (75e-6, 125e-6)
 def measure():
     wave = read(post.folder() / "aperture.dat")
     vdd = post.vdd()
-    instants, inputs, held = pairs(wave, vdd)
-    _, reads, edge_starts = sample_times(wave, vdd)
-    settled = after_periods(wave, vdd, instants, SETTLE_PERIODS)
-    instants, inputs, held, reads = instants[settled], inputs[settled], held[settled], reads[settled]
+    instants, inputs, held, reads, edge_starts = settled_samples(wave, vdd, SETTLE_PERIODS)
 
-    inputs, slopes = ramp_at_instants(instants, inputs, edge_starts[settled] - INPUT_LEAD)
+    inputs, slopes = ramp_at_instants(instants, inputs, edge_starts - INPUT_LEAD)
     rising, falling = sides(inputs, errors(inputs, held, 4, "aperture"), slopes)
     lags = [lag(level, rising, falling) for level in LEVELS]
     low, high = (lag(level, rising, falling) for level in CHANGE_LEVELS)

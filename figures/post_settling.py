@@ -1,7 +1,7 @@
 """settling.error_na from settling.dat: each step's first held value against its stretched-period reference."""
 
 from figures import post
-from figures.held import after_periods, pairs, periods, sample_times
+from figures.held import periods, settled_samples
 from figures.settling import find_steps, settling_error
 from figures.waves import read
 
@@ -16,10 +16,7 @@ def measure():
     vdd = post.vdd()
 
     # The bench holds its first level for 8 periods; start-up samples before that are no step
-    instants, inputs, held = pairs(wave, vdd)
-    _, reads, _ = sample_times(wave, vdd)
-    settled = after_periods(wave, vdd, instants, STARTUP_PERIODS)
-    instants, inputs, held, reads = instants[settled], inputs[settled], held[settled], reads[settled]
+    instants, inputs, held, reads, _ = settled_samples(wave, vdd, STARTUP_PERIODS)
 
     trace = (wave["time"], wave[SOURCE])
     up, up_reference, down, down_reference = find_steps(instants, inputs, periods(wave, vdd, instants), reads, trace)

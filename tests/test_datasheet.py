@@ -236,14 +236,20 @@ def whole_run(root, name, configuration):
             f"aperture_delay_ns = {6.9 + k:.2f}\naperture_change_ns = 0.79\nlag_100ua_ns = {5.8 + k:.2f}\nread_settling_ns = {26.0 + k:.2f}\n")
 
 
-def test_the_datasheet_from_synthetic_runs(tmp_path):
+def synthetic_inputs(tmp_path, distortion, offset):
+    """Whole sign-off runs of every configuration, the model's records and a budget, as make datasheet takes them."""
     configurations = {name: datasheet.configuration(f"signoff/{name}.toml") for name in datasheet.CONFIGURATIONS}
     for name, configuration in configurations.items():
         whole_run(tmp_path / "signoff", name, configuration)
     write_model(tmp_path / "model")
     budget_record = tmp_path / "budget.json"
-    budget_record.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "distortion_dbc": {"injection": -70.0, "lag": -58.3, "sum": -64.0, "whole": -63.9},
-                                         "offset_a": {"injection": -1.7e-6, "sum": -0.75e-6, "whole": -0.74e-6}}))
+    budget_record.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "distortion_dbc": distortion, "offset_a": offset}))
+    return configurations, budget_record
+
+
+def test_the_datasheet_from_synthetic_runs(tmp_path):
+    configurations, budget_record = synthetic_inputs(tmp_path, {"injection": -70.0, "lag": -58.3, "sum": -64.0, "whole": -63.9},
+                                                     {"injection": -1.7e-6, "sum": -0.75e-6, "whole": -0.74e-6})
     out = tmp_path / "doc" / "datasheet.rst"
     out.parent.mkdir()
     datasheet.document(out, root=tmp_path / "signoff", budget_record=budget_record, model_folder=tmp_path / "model")
@@ -267,12 +273,7 @@ def test_the_datasheet_from_synthetic_runs(tmp_path):
 
 
 def test_the_datasheet_gives_the_read_window_and_the_aperture_delay_at_each_corner(tmp_path):
-    configurations = {name: datasheet.configuration(f"signoff/{name}.toml") for name in datasheet.CONFIGURATIONS}
-    for name, configuration in configurations.items():
-        whole_run(tmp_path / "signoff", name, configuration)
-    write_model(tmp_path / "model")
-    budget_record = tmp_path / "budget.json"
-    budget_record.write_text(json.dumps({"corner": "tt", "commit": "abc1234", "distortion_dbc": {}, "offset_a": {}}))
+    _, budget_record = synthetic_inputs(tmp_path, {}, {})
     out = tmp_path / "datasheet.rst"
     datasheet.document(out, root=tmp_path / "signoff", budget_record=budget_record, model_folder=tmp_path / "model")
     text = out.read_text()
