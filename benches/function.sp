@@ -7,7 +7,8 @@
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * Full-range sine, one cycle over 32 samples
-isense 0 sense sin(100u 50u 312.5k 1.6u)
+.param input_mean=100u input_amplitude=50u
+isense 0 sense sin({input_mean} {input_amplitude} 312.5k 1.6u)
 
 xdut vdd 0 iref in out clk pacsi
 

@@ -6,7 +6,9 @@
 * Static clock, high for sampling and low for the read
 vclk clk_src 0 dc {vdd}
 vsupply vdd 0 {vdd}
-isense 0 sense dc 100u ac 1
+* The source's level, of which the sense mirror's 100 kOhm takes v(in)/100k
+.param input_level=100u
+isense 0 sense dc {input_level} ac 1
 xdut vdd 0 iref in out clk pacsi
 
 * Bench-only forcing through noiseless resistors. 1 Ohm overrides the generator's p1c driver,
@@ -25,8 +27,10 @@ rgf_force gf_force xdut.xcore.gf 1e15 noisy=0
 itest 0 load dc 0
 
 .control
-* Gates' levels with both switches closed
+* Gates' levels with both switches closed, and the current that enters the pin
 op
+let input_ua = i(vin)*1e6
+print input_ua
 let gc_level = v(xdut.xcore.gc)
 let gf_level = v(xdut.xcore.gf)
 alter vgc_force dc = gc_level
