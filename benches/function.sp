@@ -23,6 +23,9 @@ let supply_power = -i(vsupply)*v(vdd)
 meas tran power_w avg supply_power from=1.6u to=4.8u
 let power_mw = power_w*1e3
 print power_mw
+meas tran pin_mean avg i(vin) from=1.6u to=4.8u
+let input_mean_ua = pin_mean*1e6
+print input_mean_ua
 wrdata function.dat v(clk) v(xdut.p1) i(vin) i(vdiode)
 .endc
 .end

@@ -48,6 +48,15 @@ APERTURE = {
     "change": ("aperture", "post.log", "aperture_change_ns"),
 }
 
+# The current that enters the pin, as each bench prints it, and the words for the input of its rows
+PIN_CURRENT = {"function": "input_mean_ua", "noise": "input_ua"}
+ROW_INPUTS = {
+    "power": "the function bench's sine",
+    "power_top": "held steady",
+    "noise": "the noise bench's 100 uA source",
+    "noise_top": "the noise bench's source at 158 uA",
+}
+
 # Each build of the core's GDS stamps it with the time, so a run's GDS is matched by its
 # generator instead: unchanged in git, and last committed before the run's report was written
 GENERATED = {"build/gds/pacsi_core.gds": "layout"}
@@ -68,7 +77,7 @@ CONDITIONS = [
     ("Supply", "1.71 to 1.89 V"),
     ("Temperature", "-40 to 125 C"),
     ("Input current", "100 uA plus or minus 50 uA"),
-    ("Input source", "the sense mirror, 100 kOhm in parallel with 0.5 pF"),
+    ("Input source", "the sense mirror, 100 kOhm in parallel with 0.5 pF, whose 100 kOhm the benches return to ground"),
     ("Reference current", "10 uA"),
     ("Clock", "10 MS/s with 0.5 ns edges through 100 Ohm"),
     ("Load", "a diode-connected nfet_01v8 of W = 10 um and L = 1 um with 0.5 pF"),
@@ -232,6 +241,30 @@ def source(run, name, row, netlist):
     return "extracted core" if re.search(r"pacsi_core, extracted", text) else "schematic"
 
 
+def row_folders(run, row, corners):
+    """The run folders of a row, one a corner, named as signoff names them after the row's conditions."""
+    bench = row["figure"].split(".")[0]
+    conditions = "".join(f"_{key}_{value:g}" for key, value in sorted(row.get("at", {}).items()))
+    return [Path(run["folder"]) / "spec" / bench / f"{corner}{conditions}" for corner in row.get("corners", corners)]
+
+
+def pin_currents(run, row, corners):
+    """The least and greatest current into the pin that the row's runs print, in uA."""
+    bench = row["figure"].split(".")[0]
+    if bench not in PIN_CURRENT:
+        raise MeasurementError(f"bench {bench} of row {row['name']} prints no current into the pin")
+    found = [logged(folder / "run.log", PIN_CURRENT[bench]) for folder in row_folders(run, row, corners)]
+    return min(found), max(found)
+
+
+def input_words(run, row, corners):
+    """The row's about, with its input and the current that enters the pin."""
+    least, greatest = pin_currents(run, row, corners)
+    into = f"{least:.1f} uA" if f"{least:.1f}" == f"{greatest:.1f}" else f"{least:.1f} to {greatest:.1f} uA"
+    mean = " mean" if row["figure"].split(".")[0] == "function" else ""
+    return f"{row.get('about', row['name'])}, {ROW_INPUTS[row['name']]}, {into}{mean} into the pin"
+
+
 def characteristics(runs, configurations):
     """One line a row of every configuration: name, about, limit, least, typical, greatest, unit, status, source, run."""
     lines = []
@@ -244,9 +277,13 @@ def characteristics(runs, configurations):
             numbers = [value for _, value in mine if value is not None]
             netlists = {netlist for key, _, _, _, netlist in found if key == row["name"]}
             limit, status = limit_status[row["name"]]
+            if row["name"] in ROW_INPUTS:
+                about = input_words(runs[name], row, [corner["name"] for corner in config["corners"]])
+            else:
+                about = row.get("about", row["name"])
             lines.append({
                 "name": row["name"],
-                "about": row.get("about", row["name"]),
+                "about": about,
                 "limit": limit,
                 "least": min(numbers) if numbers else None,
                 "typical": typical(mine),
@@ -257,6 +294,19 @@ def characteristics(runs, configurations):
                 "run": f"{name} at {commit}",
             })
     return lines
+
+
+def top_of_range(rows):
+    """A sentence on power and noise with the input at the top of its range, from their rows."""
+    found = {row["name"]: row for row in rows}
+    missing = [name for name in ("power_top", "noise_top") if name not in found or found[name]["greatest"] is None]
+    if missing:
+        raise MeasurementError(f"the run of pacsi holds no figure of row {', '.join(missing)}")
+    power, noise = found["power_top"], found["noise_top"]
+    verdicts = [("meets" if row["status"].startswith("met") else "misses") for row in (power, noise)]
+    return ("The power and noise rows of the specification hold the input near mid-scale. With the input at the top of its range, "
+            f"power reads {number(power['greatest'])} mW at tt, which {verdicts[0]} its limit, "
+            f"and the noise reads up to {number(noise['greatest'])} nA, which {verdicts[1]} its limit.")
 
 
 # Plots
@@ -272,9 +322,9 @@ def corner_folders(run, bench):
     return folders
 
 
-def plot_held_error(run, picture):
+def plot_held_error(run, folders, picture):
     figure, axes = plt.subplots(figsize=PICTURE)
-    for folder in corner_folders(run, "function"):
+    for folder in folders:
         _, inputs, held = settled_pairs(read(folder / "function.dat"), conditions(folder)[1], STARTUP_PERIODS)
         order = np.argsort(inputs)
         axes.plot(inputs[order] * 1e6, (held - inputs)[order] * 1e6, "o", ms=2.5, label=folder.name)
@@ -348,9 +398,9 @@ def plot_settling(run, corner, picture):
     save(figure, picture)
 
 
-def plot_noise(run, picture):
+def plot_noise(folders, picture):
     figure, axes = plt.subplots(figsize=PICTURE)
-    for k, folder in enumerate(corner_folders(run, "noise")):
+    for k, folder in enumerate(folders):
         gate = read(folder / "noise_sample.dat")
         output = read(folder / "noise_read.dat")
         gm = 1 / logged(folder / "run.log", "gf_transimpedance")
@@ -418,11 +468,12 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
     aperture = printed(runs["pacsi"], corner_names, APERTURE)
 
     pictures = pictures_named(out)
-    plot_held_error(runs["pacsi"], pictures["held_error"])
+    pacsi_rows = {row["name"]: row for row in configurations["pacsi"]["rows"]}
+    plot_held_error(runs["pacsi"], row_folders(runs["pacsi"], pacsi_rows["function"], corner_names), pictures["held_error"])
     plot_thd(models["thd_amplitude"], models["thd_frequency"], [(TONE, transistor), (low_frequency, low_tone)], pictures["thd"])
     plot_spectrum(models["spectrum_1024"], pictures["spectrum"])
     plot_settling(runs["pacsi"], settling_corner, pictures["settling"])
-    plot_noise(runs["pacsi"], pictures["noise"])
+    plot_noise(row_folders(runs["pacsi"], pacsi_rows["noise"], corner_names), pictures["noise"])
 
     pacsi, core = runs["pacsi"], runs["pacsi_core"]
     area = core["report"].get("figures", {}).get("pacsi_core.area_um2")
@@ -446,7 +497,11 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
     ]
     lines += table(["Pin", "Direction", "Description"], PINS, [12, 14, 74])
     lines += ["", "Operating conditions", "--------------------", ""]
+    sine = Path(pacsi["folder"]) / "spec" / "function" / "tt"
+    _, sine_inputs, _ = settled_pairs(read(sine / "function.dat"), conditions(sine)[1], STARTUP_PERIODS)
     lines += table(["Condition", "Value"], CONDITIONS, [30, 70])
+    lines += ["", f"A source of 100 plus or minus 50 uA therefore puts less into the pin. The function bench's sine samples "
+              f"{sine_inputs.min() * 1e6:.1f} to {sine_inputs.max() * 1e6:.1f} uA at tt."]
     lines += ["", "Every row is judged at these corners unless it names fewer.", ""]
     lines += table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors and capacitors"],
                    [[corner["name"], corner.get("process", ""), f"{corner['vdd']:g}", f"{corner['temp']:g}", corner.get("res", "typical")] for corner in corners],
@@ -484,6 +539,7 @@ def document(out, root="build/signoff", budget_record="build/budget/budget.json"
     lines += table(["Row", "Limit", "Least", "Typical", "Greatest", "Unit", "Status", "Source", "Run"],
                    [[row["about"], row["limit"], number(row["least"]), number(row["typical"]), number(row["greatest"]), row["unit"], row["status"], row["source"], row["run"]] for row in rows],
                    [30, 10, 8, 8, 8, 6, 12, 10, 8])
+    lines += ["", top_of_range(rows)]
     lines += [
         "",
         f"THD is judged without noise, since the transient's devices are silent. One record of {SAMPLES} held samples at 125 C "

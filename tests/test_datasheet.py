@@ -212,6 +212,12 @@ def whole_run(root, name, configuration):
     if name != "pacsi":
         return
     spec = folder / "spec"
+    for row in rows:
+        if row["name"] in datasheet.ROW_INPUTS:
+            bench = row["figure"].split(".")[0]
+            for k, run_folder in enumerate(datasheet.row_folders({"folder": folder}, row, corners)):
+                run_folder.mkdir(parents=True, exist_ok=True)
+                (run_folder / "run.log").write_text(f"{datasheet.PIN_CURRENT[bench]} = {93.4 + k}\n")
     for corner in corners:
         header = f"* run at {corner}, 1.8 V, 27 C\n"
         inputs = 100e-6 + 50e-6 * np.sin(2 * np.pi * np.arange(40) / 32)
@@ -226,7 +232,7 @@ def whole_run(root, name, configuration):
         (noise / "cells.spice").write_text("* The cells of bench noise\n* pacsi_core, extracted by Magic\n")
         spectrum(noise / "noise_sample.dat", "onoise_spectrum")
         spectrum(noise / "noise_read.dat", "onoise_spectrum", f"onoise.{LOAD_DEVICE}")
-        (noise / "run.log").write_text("gf_transimpedance = 2.5e3\nload_resistance = 1.5e3\n")
+        (noise / "run.log").write_text("input_ua = 93.8\ngf_transimpedance = 2.5e3\nload_resistance = 1.5e3\n")
     for k, corner in enumerate(corners):
         for bench in ("clkgen", "aperture"):
             (spec / bench / corner).mkdir(parents=True, exist_ok=True)
@@ -270,6 +276,43 @@ def test_the_datasheet_from_synthetic_runs(tmp_path):
     assert "One record of 64 held samples at 125 C also carries the noise row's 10 nA rms at tt" in text
     assert "each applied on phase 2" in text
     assert "THD at tt reads 10 dBc at 1.094 MHz and -72.8 dBc at 156.25 kHz" in text
+    assert "with a full-range input, the function bench's sine, 93.4 uA mean into the pin" in text
+    assert "an estimate from .noise, the noise bench's 100 uA source, 93.8 uA into the pin" in text
+    assert "with 150 uA into the pin, the noise bench's source at 158 uA, 93.4 to 96.4 uA into the pin" in text
+    assert "The function bench's sine samples 50.0 to 149.0 uA at tt." in text
+    assert "power reads 10 mW at tt, which meets its limit, and the noise reads up to 13 nA, which meets its limit" in text
+
+
+# The input of the power and noise rows
+
+NOISE_TOP = {"name": "noise_top", "figure": "noise.sampled_na", "about": "Noise", "at": {"temp": 125, "input_level": 158e-6}}
+
+
+@pytest.mark.parametrize("levels", [(151.2, 150.5), (150.5, 151.2)])
+def test_pin_currents_are_the_least_and_greatest_of_the_row_runs(tmp_path, levels):
+    for corner, level in zip(("tt", "ff_hot"), levels):
+        folder = tmp_path / "spec" / "noise" / f"{corner}_input_level_0.000158_temp_125"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"input_ua = {level}\n")
+    assert datasheet.pin_currents({"folder": tmp_path}, NOISE_TOP, ["tt", "ff_hot"]) == (150.5, 151.2)
+    assert datasheet.input_words({"folder": tmp_path}, NOISE_TOP, ["tt", "ff_hot"]) == "Noise, the noise bench's source at 158 uA, 150.5 to 151.2 uA into the pin"
+
+
+@pytest.mark.parametrize("log", [None, "input_ua = lots\n", "gf_transimpedance = 2.5e3\n"])
+def test_a_missing_or_garbled_pin_current_fails(tmp_path, log):
+    folder = tmp_path / "spec" / "noise" / "tt_input_level_0.000158_temp_125"
+    folder.mkdir(parents=True)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    with pytest.raises(MeasurementError):
+        datasheet.pin_currents({"folder": tmp_path}, NOISE_TOP, ["tt"])
+
+
+def test_top_of_range_names_each_verdict_and_needs_both_rows():
+    rows = [{"name": "power_top", "greatest": 1.5701, "status": "missed"}, {"name": "noise_top", "greatest": 116.3, "status": "met"}]
+    assert datasheet.top_of_range(rows).endswith("power reads 1.57 mW at tt, which misses its limit, and the noise reads up to 116.3 nA, which meets its limit.")
+    with pytest.raises(MeasurementError):
+        datasheet.top_of_range(rows[:1])
 
 
 def test_the_datasheet_gives_the_read_window_and_the_aperture_delay_at_each_corner(tmp_path):

@@ -21,18 +21,20 @@ The cell uses only the specification's devices. Every transistor is an nfet_01v8
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit ae83fbd on a clean clone, whose circuit is that of commit cf45229, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt.
+Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit ae83fbd on a clean clone, whose circuit is that of commit cf45229, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt. The two project rows with the input at the top of its range come from the later runs that the text under the table names.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
 | Held minus input, full-range sine, typical | 2 uA | 1.77 uA | tt | extracted core | met |
 | Held minus input, full-range sine | 2 uA | 1.77 uA | tt | extracted core | met |
-| Power, full-range input | 1.3 mW | 1.268 mW | tt | extracted core | met, within 10 % |
+| Power, the function bench's sine, 93.4 uA mean into the pin | 1.3 mW | 1.268 mW | tt | extracted core | met, within 10 % |
+| Power, 150.3 uA held into the pin (project row) | 1.3 mW | 1.570 mW | tt | extracted core | missed, pending |
 | Settling after a full-span step at 10 MS/s | 200 nA | 133 nA | ff_hot | extracted core | met |
 | Settling at ff_hot and 1.71 V | 200 nA | 136 nA | ff_hot | extracted core | met |
 | THD, +/-25 uA at 1.094 MHz | -50 dBc | -59.05 dBc | ss_hot | extracted core | met |
 | Injection ratio, one-step over two-step | 5 | 6.60 | ss_cold | extracted core | met |
-| Sampled output noise at 125 C, an estimate | 100 nA | 97.0 nA | ff_hot | extracted core | met, within 10 % |
+| Sampled output noise at 125 C, an estimate, the noise bench's 100 uA source, 93.8 uA into the pin | 100 nA | 97.0 nA | ff_hot | extracted core | met, within 10 % |
+| Sampled output noise at 125 C, an estimate, 151.2 uA into the pin (project row) | 100 nA | 116.3 nA | ff_hot | extracted core | missed, pending |
 | Phase margin, gain boost | 60 deg | 67.6 deg | tt | extracted core | met |
 | Phase margin, gain boost, core alone | 60 deg | 67.6 deg | tt | extracted core | met |
 | Phase margin, bias regulated cascode | 45 deg | 65.2 deg | tt | extracted core | met |
@@ -52,7 +54,7 @@ Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run 
 | Settling at 20 MS/s (stretch) | 200 nA | 279 nA | tt | extracted core | missed, stretch |
 | THD at typical (stretch) | -58 dBc | -59.07 dBc | tt | extracted core | met, stretch |
 
-pacsi_core ends SIGNOFF PASS. pacsi ends SIGNOFF OPEN, because three items of its pending list fail as listed: the aperture delay and its change at ss_hot, and the planted fault fine_capacitor, which is no longer caught. Every row of the specification is met at the four corners. The aperture rows, 2.86 to 2.89 ns and 0.39 to 0.43 ns at the other three corners, miss at ss_hot alone, where g_mf is lowest. With the dummy on the fine gate taking back most of Sf's charge, the fine gate without its capacitor moves the model's injection error only to 1.88 uA, under its 2 uA row, so that fault stays in as a listed miss and the new fault dummy_phase, the dummy driven by p1, moves it to 5.69 uA. The other planted faults (mirror_finger, coarse_phase) and the layout fault of pacsi_core are caught. That CI run took 1056 s on 8 cores. Its spec check took 905 s and its faults 127 s, and `make sim` and the unit tests ran beside them.
+pacsi_core ends SIGNOFF PASS. pacsi ends SIGNOFF OPEN, because three items of its pending list fail as listed: the aperture delay and its change at ss_hot, and the planted fault fine_capacitor, which is no longer caught. Every row of the specification is met at the four corners with the input near mid-scale, where the benches hold it. Power and the sampled noise fail with the input at the top of its range. The function bench's sine puts 93.4 uA into the pin on average, and with 150.3 uA held there the cell draws 1.570 mW at tt. The noise bench's 100 uA source puts 93.8 uA into the pin at ff_hot, and with 151.2 uA the noise reads 116.3 nA there. Both figures come from `signoff sim` runs of the function bench at tt and the noise bench at every corner on commit a44b21c, and both rows stand in the pending list. The aperture rows, 2.86 to 2.89 ns and 0.39 to 0.43 ns at the other three corners, miss at ss_hot alone, where g_mf is lowest. With the dummy on the fine gate taking back most of Sf's charge, the fine gate without its capacitor moves the model's injection error only to 1.88 uA, under its 2 uA row, so that fault stays in as a listed miss and the new fault dummy_phase, the dummy driven by p1, moves it to 5.69 uA. The other planted faults (mirror_finger, coarse_phase) and the layout fault of pacsi_core are caught. That CI run took 1056 s on 8 cores. Its spec check took 905 s and its faults 127 s, and `make sim` and the unit tests ran beside them.
 
 The fine loop now carries two fifths of the memory on 0.9 pF, its switches are 0.5 um long, and 2.2 pF on `out` pays for the faster loop's sampled noise from the read part. Against the circuit of commit 68dbd7c the lag at tt fell from 5.2 to 2.9 ns, THD at tt rose from -56.1 to -59.1 dBc, settling at its worst corner fell from 177 to 133 nA, the injection ratio at ss_cold rose from 5.82 to 6.60, and Sf's overdrive at ss_cold from 0.049 to 0.117 V. The noise row moved from 90.4 to 97.0 nA, within 10 % of its limit, and power at tt from 1.2604 to 1.2675 mW read over the same whole cycle, 7 uW more. Three rows lie within 10 % of their limits: power at tt, noise at ff_hot and the headroom of `sum` at ss_cold. `runs/speed_attempts.md` gives the four attempts and what bounds a shorter lag. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure, the aperture delay, the read window and its plots, and `doc/budget.rst` splits the distortion and the offset at typical, where the lag gives -61.7 dBc and settling -90.3 dBc. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
 
@@ -92,4 +94,4 @@ The specification asks for no synthesisable logic, because the phase generator i
 
 ## Open work
 
-`signoff/pending`, which CI prints, holds the two aperture rows of the project's own, missed at ss_hot, the fault fine_capacitor as a listed miss, and the stretch row of settling at 20 MS/s. A shorter lag at ss_hot costs sampled noise, which the noise row, at 97.0 nA, no longer has room for, so it waits for a quieter read path. `runs/noise_attempts.md` records the noise row's attempts 1 to 14 and its floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` comes from runs at commit 4cb10c4 and the model's records under `runs/model/` from a run stamped c4b3be2-dirty, whose only uncommitted change was the core's picture, both on the circuit of commit cf45229. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
+`signoff/pending`, which CI prints, holds the two aperture rows of the project's own, missed at ss_hot, power and noise with the input at the top of its range, the fault fine_capacitor as a listed miss, and the stretch row of settling at 20 MS/s. A shorter lag at ss_hot costs sampled noise, which the noise row, at 97.0 nA, no longer has room for, so it waits for a quieter read path. `runs/noise_attempts.md` records the noise row's attempts 1 to 14 and its floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` comes from runs at commit 4cb10c4 and the model's records under `runs/model/` from a run stamped c4b3be2-dirty, whose only uncommitted change was the core's picture, both on the circuit of commit cf45229. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
