@@ -41,13 +41,13 @@ xcbin ain lsin sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 xcain1 ain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 1.6 pF, crossover under the vmg pole; more slows the read's settling at ss_hot
 xcain2 ain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* Output cascode and its amplifier, one finger of the sense stage, so aout settles where ain does
+* Output cascode and its amplifier, a copy of the sense stage at the current density of its fingers, so aout settles where ain does
 xmcout out vcout aout aout sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ 0.15 um long, where the threshold is about 0.17 V lower, so vcout keeps the fold finger xmnout saturated at ss_cold
 xmshout lsout lsout aout aout sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmshbout lsout vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcbout aout lsout sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ bypass, as on the input side
-xmpout vcout lsout vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ one sense finger
-xmnout vcout fold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one fold finger
+xmpout vcout lsout vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.7 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ three quarters of a sense finger, at its current density; at half, the slower cascode loop left the injection ratio at ss_hot at 5.7
+xmnout vcout fold vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.088 as=1.088 pd=8.08 ps=8.08 $ three quarters of a fold finger
 xccout vcout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the output cascode loop, the cascode gate itself is bootstrapped
 
 * Read filter
@@ -56,15 +56,10 @@ xccout vcout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the out
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.2 pF, the read path's last pole with the load's diode; it takes 5 nA off the read noise at ff_hot, which the faster fine loop spends
 
 * Keep-alive
-xmka1 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies of the vbn master, 100 uA
+xmka1 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five copies of the vbn master, 50 uA, the bottom of the range; in phase 1 the mirror draws about 5.8 times this, and carries no signal
 xmka2 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmka3 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmka4 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmka5 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmka6 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmka7 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmka8 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmka9 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmka10 ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xska hold p2b ka vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV at 100 uA
 .ends pacsi_outmirror

@@ -325,3 +325,8 @@ A reviewer who had no part in the design read the specification, the plan, every
      - minor
      - Every deck sets numdgt to 15 before its wrdata, which prints 16 digits. The reader stays strict.
      - every bench that writes a record
+   * - 45
+     - Power was judged over a sine averaging 93.4 uA into the pin. With 150.3 uA held it read 1.570 mW at tt.
+     - serious
+     - Keep-alive at 50 uA, the output cascode's amplifier at three quarters: 1.271 mW.
+     - power_top at tt

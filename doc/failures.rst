@@ -178,3 +178,12 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - Held minus input read 2.07 uA at tt with a dummy of 2.5/0.5 on ``gf`` (attempt 3 of the speed record)
      - The dummy took back more charge than Sf left on ``gf``, which moved the mean held error by +0.6 uA, on top of the start-up tail of the first held sample.
      - The dummy is 2.25/0.5. The held error reads 1.77 uA at tt in a hand run on the circuit of commit cf45229, and a 1.5 um dummy, which under-cancels, left the injection ratio at ss_cold at 4.26.
+   * - Power at tt read 1.5701 mW with 150.3 uA held into the pin, against 1.3 mW (commit a44b21c)
+     - In phase 2 the output mirror drew about 5.9 times the held current, since its ``vmg`` diode and the fold each carried 1.74 times it, and in phase 1 as much again of its 100 uA keep-alive level. The function bench's sine put 93.4 uA into the pin on average, so the power row never saw it.
+     - The keep-alive level is 50 uA and the output cascode's amplifier has three quarters of its width. Power reads 1.271 mW with 150.3 uA held at tt, and a row of the project's own holds it there. ``runs/top_of_range_attempts.md`` gives the attempts.
+   * - A follower on ``ain`` driving the mirror gates at a fixed 160 uA missed settling (856 nA at ss_hot) and the injection ratio (1.81 at ss_hot) at W/L 40, and the injection ratio at ss_cold (2.35) at W/L 120
+     - The follower's Vgs sets ``ain``. Hot and at 50 uA the input devices left saturation. At ss_cold and 150 uA the output cascode's gate reached its floor, so ``aout`` stayed 78 mV over ``ain``, a gain error that both copies of the injection bench carry. An nfet_01v8's Vgs spreads over the corners by about half as much as the mirror's Vsg.
+     - Not kept. The gate drive stays the PMOS sense stage, whose threshold tracks the mirror's.
+   * - The injection ratio at ss_hot fell to 3.11 with the output cascode's amplifier at a quarter of its width
+     - The amplifier's lower current slows the output cascode's loop, and the read's residue grows with the step from the keep-alive level.
+     - The amplifier has three quarters of its width, at the current density of the sense stage.
