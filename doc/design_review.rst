@@ -330,3 +330,8 @@ A reviewer who had no part in the design read the specification, the plan, every
      - serious
      - Keep-alive at 50 uA, the output cascode's amplifier at three quarters: 1.271 mW.
      - power_top at tt
+   * - 46
+     - Noise was judged with 93.8 uA into the pin. With 151.2 uA it read 116.3 nA at ff_hot.
+     - serious
+     - None kept, since a narrower read path costs the injection ratio at ss_hot and settling.
+     - noise_top, pending

@@ -187,3 +187,12 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - The injection ratio at ss_hot fell to 3.11 with the output cascode's amplifier at a quarter of its width
      - The amplifier's lower current slows the output cascode's loop, and the read's residue grows with the step from the keep-alive level.
      - The amplifier has three quarters of its width, at the current density of the sense stage.
+   * - Noise at 125 C read 116.3 nA at ff_hot with 151.2 uA into the pin, against 100 nA (commit a44b21c)
+     - Both parts grow with the held current, the sampled part with g_mf to 73.4 nA and the read part with the mirror's and the memory's g_m to 89.9 nA. The noise bench held its source at 100 uA, which puts 93.8 uA into the pin.
+     - None kept. The core's sampled part leaves the read part 67.8 nA, and a read path that narrow costs the injection ratio at ss_hot and settling. A row of the project's own holds the noise at the top of the range, and ``runs/top_of_range_attempts.md`` gives the attempts and the bound.
+   * - The injection ratio at ss_hot fell to 3.30 with 3.2 pF on ``out``
+     - A slower read leaves more of the step from the keep-alive level in the held value, and that residue grows with the step, which both copies of the injection bench carry.
+     - Not kept. ``out`` carries 2.2 pF, where the ratio is 8.73 at ss_hot.
+   * - Settling at ss_hot read 316 nA with 3.9 pF on ``out``
+     - The step down from 150 to 50 uA relaxes through the load's diode at 50 uA, and its tail from phase 1 reaches the read.
+     - Not kept, as above.

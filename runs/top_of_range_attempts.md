@@ -29,3 +29,17 @@ The circuit of commit a44b21c, whose output mirror drives its gates from a `vmg`
 In attempts 1 and 2 the follower's Vgs sets `ain`, which has to satisfy two corners at once. At ss_cold and 150 uA the output cascode's gate is at its floor (0.15 V), so `aout` cannot come down to an `ain` lower than about 1.17 V. At ff_hot and 50 uA the input devices need `ain` low enough to stay saturated. The mirror's Vsg spreads by 0.36 V between those corners and an nfet_01v8's Vgs by about half as much, so at W/L 40 the input devices left saturation when hot (Vds 0.175 V against a Vdsat of 0.207 V at ff_hot) and at W/L 120 `aout` stayed 78 mV over `ain` at ss_cold. That gain error moves the held value from +95 nA at 50 uA to -780 nA at 150 uA, which both copies of the injection bench carry. Input devices twice as wide brought `aout` within 30 mV and left the ratio at 4.53, the noise row at 102.0 nA and the mirror's phase margin at 38.5 deg (x3). The drive of the starting point sets `ain` through a PMOS sense device, whose threshold tracks the mirror's.
 
 Attempt 4 meets the row through the mirror's current in phase 1, when it carries the keep-alive level and no signal. The supply current per uA of held input falls only from 2.96 to 2.89 uA.
+
+## Noise with 150 uA into the pin
+
+The starting point here is power attempt 4, whose noise is that of the circuit of commit a44b21c.
+
+| Attempt | Change | Noise at ff_hot, 151.2 uA: sampled / read / total | Noise row at ff_hot | What else moved | Outcome |
+|---|---|---|---|---|---|
+| 1 | the follower drive of power attempt 2 (run) | 73.5 / 88.0 / 114.6 nA | 94.1 nA | injection ratio 2.35 at ss_cold | not kept, with power attempt 2 |
+| 2 | 3.2 pF on `ain` instead of 1.6 pF, a slower gate loop (n2, with the amplifier at full width) | 111.2 nA | 92.8 nA | settling 379 nA at ff_hot | not kept |
+| 3 | 2.6 pF on `out` instead of 2.2 pF (n3), or 3.2 pF (run, and `signoff sim ... injection`) | 73.5 / 84.2 / 111.7 nA (2.6 pF); 73.5 / 78.4 / 107.5 nA (3.2 pF) | 93.3 nA (2.6 pF); 89.8 nA (3.2 pF) | injection ratio at ss_hot 5.38 (2.6 pF) and 3.30 (3.2 pF), from 8.73; settling at 20 MS/s at tt 1804 nA with 3.2 pF, from 280 nA | not kept; the row stays unmet at 116.3 nA |
+
+A larger capacitance on `out` narrows the read's noise bandwidth, and with the keep-alive at 50 uA the read no longer steps down from mid-scale. It leaves more of the read from the keep-alive level unsettled, which both copies of the injection bench carry, so the injection ratio at ss_hot falls. 2.6 pF keeps every binding row but leaves that ratio within 8 % of its limit for 4.6 nA less noise, and the row stays missed, so we kept 2.2 pF. With the amplifier at full width, 3.9 pF gave 103.3 nA but 316 nA of settling at ss_hot (c44), and 4.6 pF gave 99.7 nA and 888 nA (c48), where the step down from 150 to 50 uA leaves its tail from phase 1 in the read.
+
+The row is out of reach of the output mirror. The sampled part, 73.5 nA, is the core's, set by the memory's g_m at 180 uA and by C_gf, which the lag's rows hold, so the read part may be 67.8 nA. With 3.2 pF on `out` the read part is 78.4 nA, of which the core gives 51.4 nA and the mirror 57.4 nA, most of it the input and output devices. The mirror would have to fall to 44 nA at that read bandwidth, and the bandwidth cannot fall further without the injection ratio at ss_hot and settling. A smaller sampled part needs less memory g_m, which lengthens the lag, as the speed record shows.
