@@ -2,7 +2,7 @@
 
 These records come from the real-number model in Verilator, not from transistors. `make records` wrote them
 with model/records.py from the parameters that `make model` fitted at typical in the run `build/model`,
-made at commit c4b3be2-dirty. In that run the model's THD lay 0.37 dB from the transistors' (row model_thd). Every record takes 100 uA of bias and 8 periods to settle, as the thd bench does.
+made at commit fd9b453. In that run the model's THD lay 0.36 dB from the transistors' (row model_thd). Every record takes 100 uA of bias and 8 periods to settle, as the thd bench does.
 
 | Record | Stimulus |
 |---|---|
@@ -12,19 +12,19 @@ made at commit c4b3be2-dirty. In that run the model's THD lay 0.37 dB from the t
 
 | Parameter | Value |
 |---|---|
-| static_0_ua | -0.0289151 |
-| static_1_ua | -0.0451129 |
-| static_2_ua | -0.0113313 |
-| injection_0_ua | 0.251934 |
-| injection_1_ua | 0.184716 |
-| injection_2_ua | -0.195415 |
-| injection_3_ua | 0.0641941 |
-| loss_0_ua | 6.80738 |
-| loss_1_ua | 0.478451 |
-| loss_2_ua | -0.0294394 |
-| fine_tau_ns | 3.34991 |
+| static_0_ua | -0.072098 |
+| static_1_ua | -0.0544258 |
+| static_2_ua | -0.0121968 |
+| injection_0_ua | 0.475802 |
+| injection_1_ua | 0.162539 |
+| injection_2_ua | -0.10653 |
+| injection_3_ua | 0.0189472 |
+| loss_0_ua | 6.80743 |
+| loss_1_ua | 0.478667 |
+| loss_2_ua | -0.0295408 |
+| fine_tau_ns | 3.34992 |
 | fine_exponent | 0.482195 |
-| read_tau_ns | 8.28019 |
-| read_slope_ns | -1.51722 |
-| keep_alive_ua | 98.6983 |
+| read_tau_ns | 8.72259 |
+| read_slope_ns | -0.605558 |
+| keep_alive_ua | 49.3165 |
 | j_ua | 30 |
