@@ -277,16 +277,20 @@ def noise_rms(folder):
 
 # Run folders
 
+# Deck parameters that rows set beside the bench's own run: the THD bench's tone, the function
+# bench's input and the noise bench's level
+DECK_PARAMETERS = ("ftone", "input_mean", "input_amplitude", "input_level")
+
 def run_folder(root, bench):
     """The one corner folder of a signoff sim run of bench under root/bench.
 
     A row that sets a parameter of the deck runs the bench again in a folder named after it
     (tt_ftone_156250.0 beside tt), and the budget takes the run at the deck's own parameters. The
-    noise row's run at 125 C (tt_temp_125) is the noise bench's only run, and stays.
+    noise row's run at 125 C (tt_temp_125) is the noise bench's run at its own level, and stays.
     """
     found = sorted(path for path in (Path(root) / bench / "spec" / bench).glob("*") if path.is_dir())
     if len(found) > 1:
-        found = [path for path in found if not re.search(r"_ftone_[-+0-9.e]+$", path.name)]
+        found = [path for path in found if not re.search(rf"_({'|'.join(DECK_PARAMETERS)})_[-+0-9.e]+(_|$)", path.name)]
     if len(found) != 1:
         raise MeasurementError(f"{Path(root) / bench} holds {len(found)} runs of {bench}, not one; run make budget")
     return found[0]

@@ -338,6 +338,14 @@ def test_run_folder_conditions_and_commit(tmp_path):
     assert budget.run_folder(tmp_path, "thd") == folder
     (tmp_path / "thd" / "spec" / "thd" / "tt_ftone_156250.0").mkdir()
     assert budget.run_folder(tmp_path, "thd") == folder
+    noise = tmp_path / "noise" / "spec" / "noise"
+    for name in ("tt_input_level_0.000158_temp_125", "tt_temp_125"):
+        (noise / name).mkdir(parents=True)
+    assert budget.run_folder(tmp_path, "noise") == noise / "tt_temp_125"
+    function = tmp_path / "function" / "spec" / "function"
+    for name in ("tt", "tt_input_amplitude_0_input_mean_0.0001575"):
+        (function / name).mkdir(parents=True)
+    assert budget.run_folder(tmp_path, "function") == function / "tt"
     (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param vdd=1.8\n")
     assert budget.conditions(folder) == ("tt", 1.8, 27.0)
     (folder / "run.sp").write_text("* a deck\n")
