@@ -52,7 +52,7 @@ APERTURE = {
 PIN_CURRENT = {"function": "input_mean_ua", "noise": "input_ua"}
 ROW_INPUTS = {
     "power": "the function bench's sine",
-    "power_top": "held steady",
+    "power_top": "the function bench's source held at 157.5 uA",
     "noise": "the noise bench's 100 uA source",
     "noise_top": "the noise bench's source at 158 uA",
 }
@@ -261,7 +261,8 @@ def input_words(run, row, corners):
     """The row's about, with its input and the current that enters the pin."""
     least, greatest = pin_currents(run, row, corners)
     into = f"{least:.1f} uA" if f"{least:.1f}" == f"{greatest:.1f}" else f"{least:.1f} to {greatest:.1f} uA"
-    mean = " mean" if row["figure"].split(".")[0] == "function" else ""
+    steady = row.get("at", {}).get("input_amplitude") == 0
+    mean = " mean" if row["figure"].split(".")[0] == "function" and not steady else ""
     return f"{row.get('about', row['name'])}, {ROW_INPUTS[row['name']]}, {into}{mean} into the pin"
 
 

@@ -298,6 +298,16 @@ def test_pin_currents_are_the_least_and_greatest_of_the_row_runs(tmp_path, level
     assert datasheet.input_words({"folder": tmp_path}, NOISE_TOP, ["tt", "ff_hot"]) == "Noise, the noise bench's source at 158 uA, 150.5 to 151.2 uA into the pin"
 
 
+POWER_TOP = {"name": "power_top", "figure": "function.power_mw", "about": "Power", "at": {"input_mean": 157.5e-6, "input_amplitude": 0}}
+
+
+def test_a_steady_input_gives_its_pin_current_without_a_mean(tmp_path):
+    folder = tmp_path / "spec" / "function" / "tt_input_amplitude_0_input_mean_0.0001575"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("input_mean_ua = 150.3\n")
+    assert datasheet.input_words({"folder": tmp_path}, POWER_TOP, ["tt"]) == "Power, the function bench's source held at 157.5 uA, 150.3 uA into the pin"
+
+
 @pytest.mark.parametrize("log", [None, "input_ua = lots\n", "gf_transimpedance = 2.5e3\n"])
 def test_a_missing_or_garbled_pin_current_fails(tmp_path, log):
     folder = tmp_path / "spec" / "noise" / "tt_input_level_0.000158_temp_125"
