@@ -335,3 +335,8 @@ A reviewer who had no part in the design read the specification, the plan, every
      - serious
      - None kept, since a narrower read path costs the injection ratio at ss_hot and settling.
      - noise_top, pending
+   * - 47
+     - The README and datasheet still gave the circuit before the output mirror's change, power held high as missed and settling 133 nA.
+     - minor
+     - Both take the CI run of commit 0393198.
+     - make datasheet

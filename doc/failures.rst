@@ -196,3 +196,6 @@ Each entry gives what failed while the first cut was built, its cause and its fi
    * - Settling at ss_hot read 316 nA with 3.9 pF on ``out``
      - The step down from 150 to 50 uA relaxes through the load's diode at 50 uA, and its tail from phase 1 reaches the read.
      - Not kept, as above.
+   * - The README and the datasheet gave power with 150.3 uA held as missed at 1.570 mW and settling as 133 nA at ff_hot after the output mirror's change
+     - Both came from the CI run of commit ae83fbd, on the circuit of commit cf45229, and the change of commit c04e0ae moved power and settling with no whole run behind the documents.
+     - Both take the CI run of commit 0393198, on the circuit of commit c04e0ae.

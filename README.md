@@ -21,48 +21,48 @@ The cell uses only the specification's devices. Every transistor is an nfet_01v8
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit ae83fbd on a clean clone, whose circuit is that of commit cf45229, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt. The two project rows with the input at the top of its range come from the later runs that the text under the table names.
+Every figure below comes from `signoff run signoff/pacsi.toml` and `signoff run signoff/pacsi_core.toml` in the CI run of commit 0393198 on a clean clone, whose circuit is that of commit c04e0ae, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is given. Where a figure comes from the whole cell, the core is drawn and extracted and the output mirror and the phase generator are schematics. The generator rows come from the generator's schematic alone, and the model's rows from the model that the model bench fits at tt.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| Held minus input, full-range sine, typical | 2 uA | 1.77 uA | tt | extracted core | met |
-| Held minus input, full-range sine | 2 uA | 1.77 uA | tt | extracted core | met |
-| Power, the function bench's sine, 93.4 uA mean into the pin | 1.3 mW | 1.268 mW | tt | extracted core | met, within 10 % |
-| Power, 150.3 uA held into the pin (project row) | 1.3 mW | 1.570 mW | tt | extracted core | missed, pending |
-| Settling after a full-span step at 10 MS/s | 200 nA | 133 nA | ff_hot | extracted core | met |
-| Settling at ff_hot and 1.71 V | 200 nA | 136 nA | ff_hot | extracted core | met |
-| THD, +/-25 uA at 1.094 MHz | -50 dBc | -59.05 dBc | ss_hot | extracted core | met |
-| Injection ratio, one-step over two-step | 5 | 6.60 | ss_cold | extracted core | met |
+| Held minus input, full-range sine, typical | 2 uA | 1.73 uA | tt | extracted core | met |
+| Held minus input, full-range sine | 2 uA | 1.73 uA | tt | extracted core | met |
+| Power, the function bench's sine, 93.4 uA mean into the pin | 1.3 mW | 0.975 mW | tt | extracted core | met |
+| Power, 150.3 uA held into the pin (project row) | 1.3 mW | 1.271 mW | tt | extracted core | met, within 10 % |
+| Settling after a full-span step at 10 MS/s | 200 nA | 174 nA | ff_hot | extracted core | met |
+| Settling at ff_hot and 1.71 V | 200 nA | 168 nA | ff_hot | extracted core | met |
+| THD, +/-25 uA at 1.094 MHz | -50 dBc | -58.87 dBc | ss_hot | extracted core | met |
+| Injection ratio, one-step over two-step | 5 | 6.27 | ss_cold | extracted core | met |
 | Sampled output noise at 125 C, an estimate, the noise bench's 100 uA source, 93.8 uA into the pin | 100 nA | 97.0 nA | ff_hot | extracted core | met, within 10 % |
 | Sampled output noise at 125 C, an estimate, 151.2 uA into the pin (project row) | 100 nA | 116.3 nA | ff_hot | extracted core | missed, pending |
 | Phase margin, gain boost | 60 deg | 67.6 deg | tt | extracted core | met |
 | Phase margin, gain boost, core alone | 60 deg | 67.6 deg | tt | extracted core | met |
 | Phase margin, bias regulated cascode | 45 deg | 65.2 deg | tt | extracted core | met |
-| Phase margin, output mirror loops | 45 deg | 58.2 deg | ff_hot | extracted core | met |
-| Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | 2.34 uA | tt | extracted core | met |
+| Phase margin, output mirror loops | 45 deg | 58.3 deg | ff_hot | extracted core | met |
+| Offset, mean plus and minus 3 sigma, 30 seeded samples | 4 uA | 2.33 uA | tt | extracted core | met |
 | Epsilon, and at fast and cold and at 20 MS/s | 10 to 25 ns | 11.9 to 16.9 ns | ff_hot, ss_cold | generator schematic | met |
 | Headroom of `sum` at 150 uA | 0.75 V | 0.728 V | ss_cold | extracted core | met, within 10 % |
 | Cascode Vds at 50 uA | 0.1 V | 0.111 V | ss_cold | extracted core | met |
 | J's saturation margin (project row) | 0.05 V | 0.108 V | ss_cold | extracted core | met |
 | Overdrive of Sc and Sf, 50 and 150 uA (project row) | 0.1 V | 0.117 V | ss_cold | extracted core | met |
-| Hold feedthrough of a full-span step on phase 2 (project row) | 40 nA | 13.2 nA | ss_hot | extracted core | met |
-| Aperture delay, greatest lag over the range (project row) | 3 ns | 3.77 ns | ss_hot | extracted core | missed, pending |
-| Change of the lag from 75 to 125 uA (project row) | 0.5 ns | 0.508 ns | ss_hot | extracted core | missed, pending |
-| THD, +/-25 uA at 156.25 kHz (project row) | -50 dBc | -73.9 dBc | tt | extracted core | met |
-| Model THD against the transistors | 3 dB | 0.37 dB | tt | model | met |
-| Model injection error over the range (project row) | 2 uA | 0.31 uA | tt | model | met |
-| Settling at 20 MS/s (stretch) | 200 nA | 279 nA | tt | extracted core | missed, stretch |
-| THD at typical (stretch) | -58 dBc | -59.07 dBc | tt | extracted core | met, stretch |
+| Hold feedthrough of a full-span step on phase 2 (project row) | 40 nA | 13.5 nA | ss_hot | extracted core | met |
+| Aperture delay, greatest lag over the range (project row) | 3 ns | 3.79 ns | ss_hot | extracted core | missed, pending |
+| Change of the lag from 75 to 125 uA (project row) | 0.5 ns | 0.513 ns | ss_hot | extracted core | missed, pending |
+| THD, +/-25 uA at 156.25 kHz (project row) | -50 dBc | -73.7 dBc | tt | extracted core | met |
+| Model THD against the transistors | 3 dB | 0.36 dB | tt | model | met |
+| Model injection error over the range (project row) | 2 uA | 0.55 uA | tt | model | met |
+| Settling at 20 MS/s (stretch) | 200 nA | 280 nA | tt | extracted core | missed, stretch |
+| THD at typical (stretch) | -58 dBc | -59.05 dBc | tt | extracted core | met, stretch |
 
-pacsi_core ends SIGNOFF PASS. pacsi ends SIGNOFF OPEN, because three items of its pending list fail as listed: the aperture delay and its change at ss_hot, and the planted fault fine_capacitor, which is no longer caught. Every row of the specification is met at the four corners with the input near mid-scale, where the benches hold it. Power and the sampled noise fail with the input at the top of its range. The function bench's sine puts 93.4 uA into the pin on average, and with 150.3 uA held there the cell draws 1.570 mW at tt. The noise bench's 100 uA source puts 93.8 uA into the pin at ff_hot, and with 151.2 uA the noise reads 116.3 nA there. Both figures come from `signoff sim` runs of the function bench at tt and the noise bench at every corner on commit a44b21c, and both rows stand in the pending list. The aperture rows, 2.86 to 2.89 ns and 0.39 to 0.43 ns at the other three corners, miss at ss_hot alone, where g_mf is lowest. With the dummy on the fine gate taking back most of Sf's charge, the fine gate without its capacitor moves the model's injection error only to 1.88 uA, under its 2 uA row, so that fault stays in as a listed miss and the new fault dummy_phase, the dummy driven by p1, moves it to 5.69 uA. The other planted faults (mirror_finger, coarse_phase) and the layout fault of pacsi_core are caught. That CI run took 1056 s on 8 cores. Its spec check took 905 s and its faults 127 s, and `make sim` and the unit tests ran beside them.
+pacsi_core ends SIGNOFF PASS. pacsi ends SIGNOFF OPEN, because three rows of its pending list fail as listed: the aperture delay and its change at ss_hot, and the sampled noise with the input at the top of its range. Every row of the specification is met at the four corners with the input near mid-scale, where the benches hold it. At the top of the input range only the sampled noise fails. The function bench's sine puts 93.4 uA into the pin on average, and with 150.3 uA held there the cell draws 1.271 mW at tt, within its limit. The noise bench's 100 uA source puts 93.8 uA into the pin at ff_hot, and with 151.2 uA the noise reads 116.3 nA there. The aperture rows, 2.86 to 2.90 ns and 0.39 to 0.43 ns at the other three corners, miss at ss_hot alone, where g_mf is lowest. The planted faults mirror_finger, coarse_phase, dummy_phase and fine_capacitor and the layout fault of pacsi_core are caught. Without its capacitor the fine gate moves the model's injection error to 2.13 uA, just over its 2 uA row. That CI run took 1410 s on 8 cores, more than the 20 minutes that CI is allowed. Its spec check took 1240 s and its faults 143 s, and `make sim` and the unit tests ran beside them.
 
-The fine loop now carries two fifths of the memory on 0.9 pF, its switches are 0.5 um long, and 2.2 pF on `out` pays for the faster loop's sampled noise from the read part. Against the circuit of commit 68dbd7c the lag at tt fell from 5.2 to 2.9 ns, THD at tt rose from -56.1 to -59.1 dBc, settling at its worst corner fell from 177 to 133 nA, the injection ratio at ss_cold rose from 5.82 to 6.60, and Sf's overdrive at ss_cold from 0.049 to 0.117 V. The noise row moved from 90.4 to 97.0 nA, within 10 % of its limit, and power at tt from 1.2604 to 1.2675 mW read over the same whole cycle, 7 uW more. Three rows lie within 10 % of their limits: power at tt, noise at ff_hot and the headroom of `sum` at ss_cold. `runs/speed_attempts.md` gives the four attempts and what bounds a shorter lag. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure, the aperture delay, the read window and its plots, and `doc/budget.rst` splits the distortion and the offset at typical, where the lag gives -61.7 dBc and settling -90.3 dBc. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
+The fine loop carries two fifths of the memory on 0.9 pF, its switches are 0.5 um long, and 2.2 pF on `out` pays for the faster loop's sampled noise from the read part. The output mirror keeps 50 uA alive through phase 1. Three rows lie within 10 % of their limits: power with 150.3 uA held at tt, noise at ff_hot and the headroom of `sum` at ss_cold. `runs/speed_attempts.md` gives the attempts that brought the lag down and what bounds a shorter one, and `runs/top_of_range_attempts.md` those on power and noise with the input at the top of its range. The datasheet `doc/datasheet.rst` collects every row with its least, typical and greatest figure, the aperture delay, the read window and its plots, and `doc/budget.rst` splits the distortion and the offset at typical, where the lag gives -61.7 dBc and settling -89.5 dBc. The held samples of the full-range sine at typical are plotted in `doc/function_tt.png`, from the run of `make sim` in the same CI run.
 
-The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing on the circuit of commit cf45229. Every binding row is met there. Power reads 1.373 mW at ff, 125 C and 1.89 V with high passives and 1.318 mW at ff, -40 C and 1.89 V, and the aperture delay 3.09 ns at ss, 125 C with low passives and 3.54 ns at ff, 125 C with high passives. The specification states power at typical only, so those are no rows of it, and we made no project row of them. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 8293b40.
+The crossings of passives against transistors and the whole cell at fast and cold are in `doc/crossings.rst`, every bench at each crossing at commit fd9b453, on the circuit of commit c04e0ae. Every row of the specification is met there. Power with 150.3 uA held reads 1.376 mW at ff, 125 C and 1.89 V with high passives and 1.327 mW at ff, -40 C and 1.89 V, and the aperture delay 3.10 ns at ss, 125 C with low passives and 3.55 ns at ff, 125 C with high passives. The specification states power at typical only, so the power with the input held high is a row of ours at tt alone. The operating points at every corner are in `doc/operating_points.rst`, from the op bench at commit 6739f75, whose circuit is that of commit c04e0ae.
 
 ## The drawn core
 
-`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 124.0 um, and signoff gives its area as 15,490 um² in the CI run of commit ae83fbd. Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, the two fine groups at the centre, with the `vref` replica beside them. The fine switch's dummy stands in an island of its own between Sc and Sf. The dump switch stands farthest from the held switches, and the dump diodes stand a row away from the memory, so that the input, which moves while the value is held, couples to no held gate. The three J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
+`layout/pacsi_core.py` draws pacsi_core with klayout.db, and `make layout` writes `build/gds/pacsi_core.gds` and its extracted netlist. DRC in KLayout and Magic, LVS with netgen and extraction pass in `signoff/pacsi_core.toml`. The core is 124.9 by 124.0 um, and signoff gives its area as 15,490 um² in the CI run of commit 0393198. Devices stand in rows with their tracks in channels beside them, and every net rises on met3 at the left, except the held gates `gc` and `gf`, which rise on met4 over a vss sheet. The memory fingers are interdigitated in one row between dummies, the two fine groups at the centre, with the `vref` replica beside them. The fine switch's dummy stands in an island of its own between Sc and Sf. The dump switch stands farthest from the held switches, and the dump diodes stand a row away from the memory, so that the input, which moves while the value is held, couples to no held gate. The three J fingers and the vbp master share one row between dummies. The MIMs for the fine gate, the bias cascode and the boost stand at the left, and the 6 pF that holds `vbp` above the rows. `doc/core_layout.png` is the picture that `layout/plot_core.py` makes of it.
 
 ![pacsi_core](doc/core_layout.png)
 
@@ -89,9 +89,9 @@ The specification asks for no synthesisable logic, because the phase generator i
 | `tests/` | unit tests of the measurements on synthetic records, and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `layout/` | the klayout.db script that draws pacsi_core, and the script of its picture |
-| `runs/` | the recorded attempts of the noise row and of the speed, the crossings configuration run by hand outside CI, and the model's records |
+| `runs/` | the recorded attempts of the noise row, of the speed and at the top of the input range, the crossings configuration run by hand outside CI, and the model's records |
 | `doc/` | the datasheet, the error budget, the design review, the crossings, the operating points, the design failures and the core's picture |
 
 ## Open work
 
-`signoff/pending`, which CI prints, holds the two aperture rows of the project's own, missed at ss_hot, power and noise with the input at the top of its range, the fault fine_capacitor as a listed miss, and the stretch row of settling at 20 MS/s. A shorter lag at ss_hot costs sampled noise, which the noise row, at 97.0 nA, no longer has room for, so it waits for a quieter read path. `runs/noise_attempts.md` records the noise row's attempts 1 to 14 and its floor against J and the memory's g_m/I. The error budget in `doc/budget.rst` comes from runs at commit 4cb10c4 and the model's records under `runs/model/` from a run stamped c4b3be2-dirty, whose only uncommitted change was the core's picture, both on the circuit of commit cf45229. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
+`signoff/pending`, which CI prints, holds the two aperture rows of the project's own, missed at ss_hot, the noise with the input at the top of its range, and the stretch row of settling at 20 MS/s. A shorter lag at ss_hot costs sampled noise, which the noise row, at 97.0 nA, no longer has room for, so it waits for a quieter read path. `runs/noise_attempts.md` records the noise row's attempts 1 to 14 and its floor against J and the memory's g_m/I. CI runs longer than its 20 minutes, and nothing has shortened it yet. The error budget in `doc/budget.rst` comes from runs stamped a6dbee6-dirty, whose only uncommitted changes were to the README and the design documents, and the model's records under `runs/model/` from a run stamped fd9b453, both on the circuit of commit c04e0ae. `doc/datasheet.rst` takes the CI run named above, that budget and those records.
